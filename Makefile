@@ -1,0 +1,89 @@
+# burstpixelcolumn build targets (run from the repository root, PDK_ROOT from the environment)
+
+BUILD := build
+
+NGSPICE := ngspice
+YOSYS := yosys
+PYTHON := python3
+
+# Sequencer sources
+SEQUENCER_RTL := rtl/sequencer.sv
+COSIM_RTL := rtl/sequencer_cosim.sv $(SEQUENCER_RTL)
+
+# Standard cells
+STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(STD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(STD_CELLS)/spice/sky130_fd_sc_hd.spice
+DONT_USE := *lpflow* *probe*
+DONT_USE_FLAGS := $(foreach cell,$(DONT_USE),-dont_use $(cell))
+BUFFER_CELL := sky130_fd_sc_hd__buf_2 A X
+TIE_CELL := sky130_fd_sc_hd__conb_1
+
+SYNTH_SCRIPT := \
+	read_liberty -lib $(LIBERTY); \
+	read_slang $(SEQUENCER_RTL) --top sequencer; \
+	synth -top sequencer -flatten; \
+	dfflibmap -liberty $(LIBERTY) $(DONT_USE_FLAGS); \
+	abc -liberty $(LIBERTY) $(DONT_USE_FLAGS); \
+	hilomap -singleton -hicell $(TIE_CELL) HI -locell $(TIE_CELL) LO; \
+	opt_clean -purge; \
+	insbuf -buf $(BUFFER_CELL); \
+	check -assert; \
+	tee -o $(BUILD)/sequencer_gates.stat stat -liberty $(LIBERTY); \
+	write_json $(BUILD)/sequencer_gates.json
+
+.PHONY: all cosim gates clean test check column mc wake swing bias ota powerdown cosim_walk
+
+all: cosim gates
+
+cosim: $(BUILD)/sequencer_cosim.so
+
+gates: $(BUILD)/sequencer_gates.sp
+
+# Co-simulation library
+# vlnggen names the library after the last .v file, which gives ".so" for
+# SystemVerilog sources, and it refuses a folder that holds an inputs.h, so it
+# runs in a fresh folder of its own.
+$(BUILD)/sequencer_cosim.so: $(COSIM_RTL)
+	rm -rf $(BUILD)/vlnggen
+	mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && $(NGSPICE) vlnggen -- --top-module sequencer_cosim \
+		$(addprefix ../../,$(COSIM_RTL)) > vlnggen.log 2>&1
+	@test -f $(BUILD)/vlnggen/.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
+	mv $(BUILD)/vlnggen/.so $@
+
+# Gate-level netlist
+$(BUILD)/sequencer_gates.json: $(SEQUENCER_RTL)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p $(BUILD)
+	$(YOSYS) -q -l $(BUILD)/sequencer_synth.log -p '$(SYNTH_SCRIPT)'
+
+$(BUILD)/sequencer_gates.sp: $(BUILD)/sequencer_gates.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) sequencer sequencer_gates $@
+
+clean:
+	rm -rf $(BUILD)/vlnggen $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_gates.* \
+		$(BUILD)/sequencer_synth.log
+
+# Benches through sign-off, one bench at one corner
+CONFIG := signoff/burstpixelcolumn.toml
+CORNER ?= tt
+SEED ?= 7
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+column wake swing bias ota powerdown cosim_walk: all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the fixed-seed mismatch set; SEED picks another draw of its samples
+mc: all
+	signoff sim $(CONFIG) mc --corner $(CORNER) --seed $(SEED)
+
+# own tests, then every configuration whole
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+check: all test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done

@@ -1,0 +1,48 @@
+* burstpixelcolumn mismatch bench: one column at 1 pA, 1 nA and 1 uA, signal and corrected samples
+.include column_fixture.sp
+.param vdd=5 vddl=1.8 vrst=4.5 vrdrl=2.2 twake=0.4u iph=1p
+.param mc_mm_switch=1
+
+Iph0 pd0 phgnd {iph}
+Iph1 pd1 phgnd {iph}
+Iph2 pd2 phgnd {iph}
+Iph3 pd3 phgnd {iph}
+Iph4 pd4 phgnd {iph}
+Iph5 pd5 phgnd {iph}
+Iph6 pd6 phgnd {iph}
+Iph7 pd7 phgnd {iph}
+Iph8 pd8 phgnd {iph}
+Iph9 pd9 phgnd {iph}
+Iph10 pd10 phgnd {iph}
+Iph11 pd11 phgnd {iph}
+Iph12 pd12 phgnd {iph}
+Iph13 pd13 phgnd {iph}
+Iph14 pd14 phgnd {iph}
+Iph15 pd15 phgnd {iph}
+
+* Every transient stops once row 15's valid window has closed.
+.control
+set wr_vecnames
+set wr_singlescale
+save out valid rdr vrdrl vddl xcol.xcore.xsampler.cs
+
+tran 5n 32.4u
+let cs = v(xcol.xcore.xsampler.cs)
+linearize out valid rdr vrdrl vddl cs
+wrdata mc_1p.dat out valid rdr vrdrl vddl cs
+
+alterparam iph=1n
+reset
+tran 5n 32.4u
+let cs = v(xcol.xcore.xsampler.cs)
+linearize out valid rdr vrdrl vddl cs
+wrdata mc_1n.dat out valid rdr vrdrl vddl cs
+
+alterparam iph=1u
+reset
+tran 5n 32.4u
+let cs = v(xcol.xcore.xsampler.cs)
+linearize out valid rdr vrdrl vddl cs
+wrdata mc_1u.dat out valid rdr vrdrl vddl cs
+.endc
+.end

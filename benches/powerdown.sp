@@ -1,0 +1,68 @@
+* burstpixelcolumn power-down bench: dark, clock stopped, sequencer as synthesised kit cells
+.include ../cells/pixel.sp
+.include ../cells/column_sink.sp
+.include ../cells/sampler.sp
+.include ../cells/ota.sp
+.include ../cells/clamp.sp
+.include ../cells/bias.sp
+.include ../cells/level_shifter.sp
+.include ../cells/rdr_driver.sp
+.include ../cells/core.sp
+.include ../cells/column.sp
+.include ../build/sequencer_gates.sp
+.param vdd=5.5 vddl=1.98 vrst=4.5 vrdrl=2.2
+
+* supplies and fixed levels
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+Vrst vrst 0 {vrst}
+Vrdrh vrdrh 0 {vdd}
+Vrdrl vrdrl 0 {vrdrl}
+
+* clock stopped low, reset released at 0.5 us, no request
+Vclk clk_src 0 0
+Rclk clk_src clk 100
+Vrst_n rst_src 0 PWL(0 0 0.5u 0 0.502u {vddl})
+Rrst_n rst_src rst_n 100
+Vwake wake_src 0 0
+Rwake wake_src wake_req 100
+
+Xseq clk rst_n wake_req en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rdr s1 s2 rs rr rz cl valid busy vddl 0 sequencer_gates
+Xcol vdd 0 vddl vrst vrdrh vrdrl out en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rdr s1 s2 rs rr rz cl pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 column
+Cout out 0 50f
+Cvalid valid 0 20f
+Cbusy busy 0 20f
+
+* dark photodiodes: junction capacitance only
+Cpd0 pd0 0 35f
+Cpd1 pd1 0 35f
+Cpd2 pd2 0 35f
+Cpd3 pd3 0 35f
+Cpd4 pd4 0 35f
+Cpd5 pd5 0 35f
+Cpd6 pd6 0 35f
+Cpd7 pd7 0 35f
+Cpd8 pd8 0 35f
+Cpd9 pd9 0 35f
+Cpd10 pd10 0 35f
+Cpd11 pd11 0 35f
+Cpd12 pd12 0 35f
+Cpd13 pd13 0 35f
+Cpd14 pd14 0 35f
+Cpd15 pd15 0 35f
+
+.control
+save vdd#branch vddl#branch vrst#branch vrdrh#branch vrdrl#branch
+tran 5n 4u
+* Each supply is averaged on its own and counted by magnitude, because vrdrl sinks what leaks
+* from vrdrh through the RDR drivers.
+meas tran i_vdd avg i(vdd) from=3u to=4u
+meas tran i_vddl avg i(vddl) from=3u to=4u
+meas tran i_vrst avg i(vrst) from=3u to=4u
+meas tran i_vrdrh avg i(vrdrh) from=3u to=4u
+meas tran i_vrdrl avg i(vrdrl) from=3u to=4u
+let current_na = 1e9 * (abs(i_vdd) + abs(i_vddl) + abs(i_vrst) + abs(i_vrdrh) + abs(i_vrdrl))
+print current_na
+.endc
+.end

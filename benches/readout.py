@@ -1,0 +1,269 @@
+"""Figures of the column benches, read from the waveform tables that their decks write.
+
+Run as a bench's post script: python3 benches/readout.py column|wake|mc [folder]
+The folder defaults to $SIGNOFF_DIR. Any missing table, column or edge is an error.
+"""
+
+import math
+import os
+import statistics
+import sys
+from pathlib import Path
+
+
+class ReadoutError(Exception):
+    pass
+
+
+# tables
+
+def read_table(path):
+    """A wrdata table written with wr_vecnames and wr_singlescale: {name: [values]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ReadoutError(f"{path}: too few lines")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise ReadoutError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ReadoutError(f"{path}:{number}: not a number in {' '.join(words)}") from None
+        if not all(map(math.isfinite, values)):
+            raise ReadoutError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns.get(names[0])
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise ReadoutError(f"{path}: time does not increase")
+    return columns
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key.lower() in (name.lower(), f"v({name.lower()})"):
+            return values
+    raise ReadoutError(f"the table has no column {name}")
+
+
+# waveforms
+
+def crossings(time, values, level, rising=True):
+    """Times at which the waveform crosses level upwards (or downwards), linearly interpolated."""
+    found = []
+    for k in range(1, len(time)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(time[k - 1] + share * (time[k] - time[k - 1]))
+    return found
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise ReadoutError(f"{at:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    share = 0.0 if time[high] == time[low] else (at - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def mean_between(time, values, start, stop):
+    """Time average of the waveform from start to stop, by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ReadoutError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+# rows
+
+ROWS = 16
+SETTLE = 20e-9
+
+
+def samples(table, logic_high):
+    """One entry per valid window: its edges and the corrected level vrdrl - out at both ends."""
+    time = column(table, "time")
+    valid, out, vrdrl = column(table, "valid"), column(table, "out"), column(table, "vrdrl")
+    rises = crossings(time, valid, logic_high / 2, True)
+    falls = crossings(time, valid, logic_high / 2, False)
+    found = []
+    for rise in rises:
+        fall = next((t for t in falls if t > rise), None)
+        if fall is None:
+            raise ReadoutError(f"valid rises at {rise:.4g} s and never falls")
+        if fall - rise < 3 * SETTLE:
+            raise ReadoutError(f"valid window at {rise:.4g} s lasts only {fall - rise:.3g} s")
+        early, late = rise + SETTLE, fall - SETTLE
+        found.append({
+            "rise": rise, "fall": fall,
+            "early": value_at(time, vrdrl, early) - value_at(time, out, early),
+            "corrected": value_at(time, vrdrl, late) - value_at(time, out, late),
+        })
+    return found
+
+
+def held_signals(table, logic_high):
+    """The signal sample held on Cs of each row, read just before that row's rdr strobe rises."""
+    time, rdr, held = column(table, "time"), column(table, "rdr"), column(table, "cs")
+    return [value_at(time, held, at - 10e-9) for at in crossings(time, rdr, logic_high / 2, True)]
+
+
+def rows_in_order(corrected, asleep, least_step):
+    """Rows read in photocurrent order: row 0 counts once it is read, each further row when its corrected
+    level lies at least least_step below the row before (more photocurrent, lower sense node). A column
+    that is not back in power-down, or that read other than sixteen rows, scores 0."""
+    if not asleep or len(corrected) != ROWS:
+        return 0
+    return 1 + sum(now <= before - least_step for before, now in zip(corrected, corrected[1:]))
+
+
+def asleep_at_end(table, logic_high, idle_limit):
+    """busy low and the supply current back near zero over the last 200 ns of the run."""
+    time, busy, supply = column(table, "time"), column(table, "busy"), column(table, "isupply")
+    end = time[-1]
+    quiet = mean_between(time, supply, end - 200e-9, end)
+    return value_at(time, busy, end) < logic_high / 2 and abs(quiet) < idle_limit, quiet
+
+
+def active_current(table, logic_high):
+    """Mean supply current from en rising to en falling, photocurrents already taken out by the deck."""
+    time, en, supply = column(table, "time"), column(table, "en"), column(table, "isupply")
+    rises, falls = crossings(time, en, logic_high / 2, True), crossings(time, en, logic_high / 2, False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise ReadoutError(f"expected one burst, found en rising {len(rises)} and falling {len(falls)} times")
+    return mean_between(time, supply, rises[0], falls[0])
+
+
+# fixed-pattern noise
+
+def fpn(held, corrected):
+    """FPN before (held signal samples) and after correction at each photocurrent, in % of the mean swing
+    from the lowest to the highest photocurrent of the same sample. held and corrected map a photocurrent
+    label to the sixteen pixel values; labels come in increasing photocurrent order."""
+    labels = list(held)
+    if labels != list(corrected) or len(labels) < 2:
+        raise ReadoutError("held and corrected samples need the same two or more photocurrents")
+    for label in labels:
+        if len(held[label]) != ROWS or len(corrected[label]) != ROWS:
+            raise ReadoutError(f"{label}: need {ROWS} pixels, have {len(held[label])} and {len(corrected[label])}")
+    swing_before = statistics.fmean(held[labels[0]]) - statistics.fmean(held[labels[-1]])
+    swing_after = statistics.fmean(corrected[labels[0]]) - statistics.fmean(corrected[labels[-1]])
+    if swing_before <= 0 or swing_after <= 0:
+        raise ReadoutError(f"the swing is not positive (before {swing_before:.4g} V, after {swing_after:.4g} V)")
+    figures = {}
+    for label in labels:
+        before = 100 * statistics.stdev(held[label]) / swing_before
+        after = 100 * statistics.stdev(corrected[label]) / swing_after
+        figures[f"fpn_before_{label}_pct"] = before
+        figures[f"fpn_after_{label}_pct"] = after
+        figures[f"fpn_reduction_{label}_pct"] = 100 * (1 - after / before)
+    figures["fpn_after_worst_pct"] = max(figures[f"fpn_after_{label}_pct"] for label in labels)
+    figures["swing_before_mv"] = 1000 * swing_before
+    figures["swing_after_mv"] = 1000 * swing_after
+    return figures
+
+
+# benches
+
+def logic_level(table):
+    return max(column(table, "vddl"))
+
+
+def column_bench(folder):
+    figures = []
+    runs = sorted(folder.glob("column_ic*.dat"))
+    if not runs:
+        raise ReadoutError(f"{folder}: no column_ic*.dat")
+    for path in runs:
+        table = read_table(path)
+        high = logic_level(table)
+        rows = samples(table, high)
+        asleep, quiet = asleep_at_end(table, high, 0.5e-6)
+        corrected = [row["corrected"] for row in rows]
+        figures += [("rows_in_order", rows_in_order(corrected, asleep, 2e-3)),
+                    ("active_ua", 1e6 * active_current(table, high)),
+                    ("sleep_ua", 1e6 * quiet),
+                    ("valid_droop_mv", 1000 * max(abs(row["early"] - row["corrected"]) for row in rows))]
+    dark = folder / "column_dark.dat"
+    if dark.is_file():
+        lit = samples(read_table(runs[0]), high)[0]["corrected"]
+        unlit = samples(read_table(dark), high)[0]["corrected"]
+        figures.append(("dark_step_mv", 1000 * (unlit - lit)))
+    return figures
+
+
+def wake_bench(folder):
+    figures = []
+    runs = sorted(folder.glob("wake_ic*.dat"))
+    if not runs:
+        raise ReadoutError(f"{folder}: no wake_ic*.dat")
+    for path in runs:
+        table = read_table(path)
+        high = logic_level(table)
+        rows = samples(table, high)
+        if len(rows) != ROWS:
+            raise ReadoutError(f"{path.name}: {len(rows)} valid windows, not {ROWS}")
+        wake = crossings(column(table, "time"), column(table, "wake_req"), high / 2, True)
+        if len(wake) != 1:
+            raise ReadoutError(f"{path.name}: wake_req rises {len(wake)} times")
+        last = rows[-1]["corrected"]
+        first = next(row for row in rows if abs(row["corrected"] - last) <= 2e-3)
+        starts = [row["rise"] for row in rows]
+        figures += [("first_valid_us", 1e6 * (first["rise"] - wake[0])),
+                    ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:]))),
+                    ("row0_error_mv", 1000 * abs(rows[0]["corrected"] - last))]
+    return figures
+
+
+MC_LABELS = ("1p", "1n", "1u")
+
+
+def mc_bench(folder):
+    held, corrected = {}, {}
+    for label in MC_LABELS:
+        table = read_table(folder / f"mc_{label}.dat")
+        high = logic_level(table)
+        rows = samples(table, high)
+        corrected[label] = [row["corrected"] for row in rows]
+        held[label] = held_signals(table, high)
+    return list(fpn(held, corrected).items())
+
+
+BENCHES = {"column": column_bench, "wake": wake_bench, "mc": mc_bench}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: readout.py {'|'.join(BENCHES)} [folder]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        print(f"readout: no folder {folder}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except ReadoutError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

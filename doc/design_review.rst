@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it against the specification and
+recomputing its budgets. The table keeps each fault that was shown with a failing case, what was
+done about it, and the run that now covers it. Results are from the schematic, at the corners named,
+by the runs given in the last column (``signoff sim signoff/burstpixelcolumn.toml BENCH --corner C``
+unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - DR1
+     - Before row 0 the OTA input and Cr keep whatever they held through sleep, so row 0 reads tens
+       of millivolts off, moves the first valid sample past 5 us and spoils the FPN of its sample.
+     - blocking
+     - rz resets ota_in to vrdrl before every read of Cs. During the 20-cycle wait s1, s2, rz and
+       (since the first wake run) cl are closed with no row selected. ota_in is 1.3 % of Cs.
+     - wake and column benches run twice, with Cs, Cr and ota_in started at 0 V and at vdd.
+       ``row0_error_mv`` RESULT_DR1
+   * - DR2
+     - The corrected swing was budgeted at 85 mV a decade; with the reset gate fixed the sense node
+       moves by UT ln 10 a decade, and estimates at ss_cold fell to 0.22 to 0.28 V against 250 mV.
+     - blocking
+     - M1 long and narrow (2/10) so that 1 uA is in strong inversion, vrdrl at 2.2 V for a low
+       on-resistance at the reference, k above 0.95 and ota_in under 2 % of Cs.
+     - swing bench at ss_cold, run first: RESULT_DR2
+   * - DR3
+     - A 40-bit co-simulated output vector is misread above bit 31 by ngspice's Verilator shim.
+     - blocking
+     - RDR is gated per row in the 5 V domain, so the sequencer drives 26 outputs in one vector.
+     - cosim_walk bench, every output walked high and low, two runs through alterparam:
+       RESULT_DR3
+   * - DR4
+     - A straight log line through the corrected output misses the transistors by 16 mV or more,
+       since M1 leaves weak inversion near 1 uA.
+     - serious
+     - The model is to use the EKV source law with the reference's Iph Ron, fitted per corner.
+     - Not built yet. The model and its bench stand in signoff/pending.
+   * - DR5
+     - A kit photodiode junction on the sense node leaks about 24 pA at 85 C, so the 1 pA point
+       would read as 25 pA.
+     - serious
+     - The photodiode is a bench current source with 35 fF. M1's source is the only diffusion on
+       the sense node. The simulator's gmin is set to 1 fS, because its default of 1 pS adds 3 pA
+       at the sense node.
+     - column bench, a third run with row 0 dark: ``dark_step_mv`` RESULT_DR5
+   * - DR6
+     - A bias that just meets 95 % in 2 us still moves the sink current 3 % between row 0's two
+       samples, and a slow supply ramp can leave the beta multiplier unstarted.
+     - serious
+     - 20-cycle wait. The bias settles within 0.5 % in about 0.3 us. Start-up latch sensed on the
+       NMOS diode.
+     - bias bench at every corner: RESULT_DR6
+   * - DR7
+     - FPN reduction is a ratio of two 16-pixel deviations taken as the worst of six samples, so
+       it misses 75 % in many seed sets with a large follower.
+     - serious
+     - M2 fixed at 0.42/0.5 and M1 at 20 um2. The 0.6 % stretch is reported, not promised.
+     - ``make mc SEED=...`` with three further seeds at tt, outside CI: RESULT_DR7
+   * - DR8
+     - mc is 18 runs of three co-simulated transients, and a fault aimed at an FPN row would rerun
+       all of them.
+     - serious
+     - mc transients end once row 15's window has closed. The planted fault aims at the OTA bench.
+     - one whole ``make check`` on 8 cores: RESULT_DR8
+   * - DR9
+     - valid rose on the edge on which rr opened, so out still carried the switch's charge
+       injection.
+     - minor
+     - rr now stays closed through the valid window and opens with the next row's cl and rz
+       (cycle 8), after the first swing run showed a 165 mV shift from that injection.
+     - column bench, ``valid_droop_mv`` between 20 ns after valid rises and 20 ns before it
+       falls: RESULT_DR9
+   * - SR1
+     - A wake_req held high until busy falls would start a second burst at once, reading every
+       pixel about 32 us after its last RDR pulse, when a 1 pA pixel is still about 90 mV from
+       equilibrium. A request left high would keep the column awake for good.
+     - serious
+     - A burst starts only on a synchronised rising edge of wake_req, which must be seen low
+       before the sequencer re-arms.
+     - cosim_walk bench, second run with the request held high past the end of the burst:
+       RESULT_SR1

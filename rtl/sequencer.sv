@@ -1,0 +1,161 @@
+// Burst sequencer of the pixel column. A rising edge of wake_req, seen through a
+// two-flop synchroniser, starts one burst: 20 cycles of bias and OTA settling
+// with the sample capacitors, the OTA input and the clamp held at known levels,
+// then one 18-cycle period per row and one more period that finishes row 15,
+// after which every output returns to 0 and the column sleeps. A request that
+// is still high at the end of a burst starts nothing until wake_req is seen low.
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        wake_req,
+    output logic        en,
+    output logic [15:0] sel,
+    output logic        rdr,
+    output logic        s1,
+    output logic        s2,
+    output logic        rs,
+    output logic        rr,
+    output logic        rz,
+    output logic        cl,
+    output logic        valid,
+    output logic        busy
+);
+
+  localparam int unsigned SettleCycles = 20;
+  localparam int unsigned RowCycles = 18;
+  localparam int unsigned Rows = 16;
+
+  // Cycle numbers within a row period
+  // sel[row] rises at cycle 0 of its period. rr, valid and the burst's end
+  // count in the following period. rr stays closed through the valid window
+  // and opens with the next row's cl and rz, because a floating ota_in would
+  // take the switch's charge injection into out.
+  localparam int unsigned S1On = 4, S1Off = 7, RdrOn = 8, RzOff = 9;
+  localparam int unsigned S2On = 10, S2Off = 12, RdrOff = 13, ClOff = 14, RsOff = 15;
+  localparam int unsigned RrOn = 16, RrOff = 8, ValidOn = 3, ValidOff = 8;
+
+  // The extra period ends one cycle after valid falls, so out is still driven
+  // while the last sample is read.
+  localparam int unsigned LastCycle = ValidOff;
+
+  // Request synchroniser and edge detect
+  // The flops reset to 0, so a request that is already high when reset is
+  // released counts as a new edge.
+  logic wake_meta, wake_sync, wake_seen;
+  logic wake_edge;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      wake_meta <= 1'b0;
+      wake_sync <= 1'b0;
+      wake_seen <= 1'b0;
+    end else begin
+      wake_meta <= wake_req;
+      wake_sync <= wake_meta;
+      wake_seen <= wake_sync;
+    end
+  end
+
+  assign wake_edge = wake_sync && !wake_seen;
+
+  // State and counters
+  // busy doubles as the awake flag, and row reaches Rows in the extra period.
+  logic       settling, settling_next;
+  logic       awake_next;
+  logic [4:0] cycle, cycle_next;
+  logic [4:0] row, row_next;
+
+  always_comb begin
+    awake_next    = busy;
+    settling_next = settling;
+    cycle_next    = cycle + 5'd1;
+    row_next      = row;
+
+    if (!busy) begin
+      cycle_next = '0;
+      if (wake_edge) begin
+        awake_next    = 1'b1;
+        settling_next = 1'b1;
+      end
+    end else if (settling) begin
+      if (cycle == 5'(SettleCycles - 1)) begin
+        settling_next = 1'b0;
+        cycle_next    = '0;
+      end
+    end else if (row == 5'(Rows) && cycle == 5'(LastCycle)) begin
+      awake_next = 1'b0;
+      cycle_next = '0;
+      row_next   = '0;
+    end else if (cycle == 5'(RowCycles - 1)) begin
+      cycle_next = '0;
+      row_next   = row + 5'd1;
+    end
+  end
+
+  // Output decode of the next state
+  // Decoding the next state into flops keeps every output glitch-free and
+  // aligned with the state it belongs to.
+  logic        reading, finishing;
+  logic        en_next, rdr_next, s1_next, s2_next, rs_next, rr_next;
+  logic        rz_next, cl_next, valid_next;
+  logic [15:0] sel_next;
+
+  always_comb begin
+    reading   = awake_next && !settling_next && row_next < 5'(Rows);
+    finishing = awake_next && !settling_next && row_next != '0;
+
+    en_next    = awake_next;
+    sel_next   = '0;
+    if (reading && cycle_next < 5'(RdrOff))
+      sel_next[row_next[3:0]] = 1'b1;
+    s1_next    = (awake_next && settling_next)
+               || (reading && cycle_next >= 5'(S1On) && cycle_next < 5'(S1Off));
+    s2_next    = (awake_next && settling_next)
+               || (reading && cycle_next >= 5'(S2On) && cycle_next < 5'(S2Off));
+    rz_next    = (awake_next && settling_next)
+               || (reading && cycle_next >= 5'(RdrOn) && cycle_next < 5'(RzOff));
+    rdr_next   = reading && cycle_next >= 5'(RdrOn) && cycle_next < 5'(RdrOff);
+    cl_next    = (awake_next && settling_next)
+               || (reading && cycle_next >= 5'(RdrOn) && cycle_next < 5'(ClOff));
+    rs_next    = reading && cycle_next >= 5'(S2On) && cycle_next < 5'(RsOff);
+    rr_next    = (reading && cycle_next >= 5'(RrOn))
+               || (finishing && cycle_next < 5'(RrOff));
+    valid_next = finishing && cycle_next >= 5'(ValidOn) && cycle_next < 5'(ValidOff);
+  end
+
+  // Registers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      settling <= 1'b0;
+      cycle    <= '0;
+      row      <= '0;
+      busy     <= 1'b0;
+      en       <= 1'b0;
+      sel      <= '0;
+      rdr      <= 1'b0;
+      s1       <= 1'b0;
+      s2       <= 1'b0;
+      rs       <= 1'b0;
+      rr       <= 1'b0;
+      rz       <= 1'b0;
+      cl       <= 1'b0;
+      valid    <= 1'b0;
+    end else begin
+      settling <= settling_next;
+      cycle    <= cycle_next;
+      row      <= row_next;
+      busy     <= awake_next;
+      en       <= en_next;
+      sel      <= sel_next;
+      rdr      <= rdr_next;
+      s1       <= s1_next;
+      s2       <= s2_next;
+      rs       <= rs_next;
+      rr       <= rr_next;
+      rz       <= rz_next;
+      cl       <= cl_next;
+      valid    <= valid_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,204 @@
+import math
+import statistics
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import readout  # noqa: E402
+
+STEP = 5e-9
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{columns[key][k]:.9e}" for key in names) for k in range(len(columns[names[0]]))]
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def burst(levels, vddl=1.8, vrdrl=2.2, held=None, period=1.8e-6, asleep=True, wake_at=0.2e-6):
+    """A made-up burst: valid is high from 0.6 to 1.1 us of each row period, during which out sits at
+    vrdrl - level; rdr rises at 0.3 us of each period, when cs holds the row's signal sample."""
+    start, count = 0.5e-6, len(levels)
+    end = start + count * period + 1.0e-6
+    table = {key: [] for key in ("time", "valid", "out", "vrdrl", "vddl", "rdr", "cs", "busy", "en", "isupply", "wake_req")}
+    for k in range(int(end / STEP) + 1):
+        t = k * STEP
+        row, phase = divmod(t - start, period) if t >= start else (-1, 0.0)
+        row = int(row)
+        inside = 0 <= row < count
+        table["time"].append(t)
+        table["valid"].append(vddl if inside and 0.6e-6 <= phase < 1.1e-6 else 0.0)
+        table["out"].append(vrdrl - levels[row] if inside and phase >= 0.55e-6 else vrdrl)
+        table["vrdrl"].append(vrdrl)
+        table["vddl"].append(vddl)
+        table["rdr"].append(vddl if inside and 0.3e-6 <= phase < 0.8e-6 else 0.0)
+        table["cs"].append(held[row] if held and inside else 0.0)
+        on = start - 0.1e-6 <= t < start + count * period + (0.0 if asleep else 2e-6)
+        table["busy"].append(vddl if on else 0.0)
+        table["en"].append(vddl if on else 0.0)
+        table["isupply"].append(40e-6 if on else 1e-9)
+        table["wake_req"].append(vddl if wake_at <= t < wake_at + 0.5e-6 else 0.0)
+    return table
+
+
+class Tables(unittest.TestCase):
+    def test_reads_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "a.dat", {"time": [0, 1, 2], "out": [1.0, 2.0, 3.0]})
+            table = readout.read_table(path)
+            self.assertEqual(table["out"], [1.0, 2.0, 3.0])
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(readout.ReadoutError):
+            readout.read_table("/nonexistent/column_ic0.dat")
+
+    def test_garbled_value_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "a.dat"
+            path.write_text("time out\n0 1.0\n1 abc\n2 3.0\n")
+            with self.assertRaises(readout.ReadoutError):
+                readout.read_table(path)
+
+    def test_short_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "a.dat"
+            path.write_text("time out\n0 1.0\n1\n2 3.0\n")
+            with self.assertRaises(readout.ReadoutError):
+                readout.read_table(path)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(readout.ReadoutError):
+            readout.column({"time": [0, 1]}, "valid")
+
+
+class Waveforms(unittest.TestCase):
+    def test_edges_are_told_apart(self):
+        time = [0, 1, 2, 3, 4]
+        values = [0, 2, 2, 0, 0]
+        self.assertEqual(readout.crossings(time, values, 1, True), [0.5])
+        self.assertEqual(readout.crossings(time, values, 1, False), [2.5])
+
+    def test_mean_of_a_ramp(self):
+        time = [0, 1, 2, 3, 4]
+        values = [0, 1, 2, 3, 4]
+        self.assertAlmostEqual(readout.mean_between(time, values, 1, 3), 2.0)
+        self.assertAlmostEqual(readout.mean_between(time, values, 0, 1), 0.5)
+
+    def test_value_outside_run_fails(self):
+        with self.assertRaises(readout.ReadoutError):
+            readout.value_at([0, 1], [0, 1], 2)
+
+
+class Rows(unittest.TestCase):
+    LEVELS = [0.80 - 0.025 * row for row in range(16)]
+
+    def test_corrected_level_and_sign(self):
+        rows = readout.samples(burst(self.LEVELS), 1.8)
+        self.assertEqual(len(rows), 16)
+        self.assertAlmostEqual(rows[0]["corrected"], 0.80, places=6)
+        self.assertAlmostEqual(rows[15]["corrected"], 0.425, places=6)
+
+    def test_sixteen_rows_in_order(self):
+        self.assertEqual(readout.rows_in_order(self.LEVELS, True, 2e-3), 16)
+
+    def test_swapped_rows_are_missed(self):
+        levels = list(self.LEVELS)
+        levels[5], levels[6] = levels[6], levels[5]
+        self.assertEqual(readout.rows_in_order(levels, True, 2e-3), 15)
+
+    def test_reversed_order_scores_one(self):
+        self.assertEqual(readout.rows_in_order(self.LEVELS[::-1], True, 2e-3), 1)
+
+    def test_awake_column_scores_zero(self):
+        self.assertEqual(readout.rows_in_order(self.LEVELS, False, 2e-3), 0)
+
+    def test_missing_row_scores_zero(self):
+        self.assertEqual(readout.rows_in_order(self.LEVELS[:15], True, 2e-3), 0)
+
+    def test_sleep_and_active_current(self):
+        table = burst(self.LEVELS)
+        asleep, quiet = readout.asleep_at_end(table, 1.8, 0.5e-6)
+        self.assertTrue(asleep)
+        self.assertAlmostEqual(quiet, 1e-9)
+        self.assertAlmostEqual(readout.active_current(table, 1.8), 40e-6, delta=0.1e-6)
+        asleep, _ = readout.asleep_at_end(burst(self.LEVELS, asleep=False), 1.8, 0.5e-6)
+        self.assertFalse(asleep)
+
+    def test_held_signals(self):
+        held = [1.6 - 0.02 * row for row in range(16)]
+        found = readout.held_signals(burst(self.LEVELS, held=held), 1.8)
+        self.assertEqual(len(found), 16)
+        for want, got in zip(held, found):
+            self.assertAlmostEqual(want, got, places=6)
+
+    def test_column_bench_from_files(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "column_ic0.dat", burst(self.LEVELS))
+            figures = dict(readout.column_bench(Path(folder)))
+            self.assertEqual(figures["rows_in_order"], 16)
+            self.assertAlmostEqual(figures["active_ua"], 40, delta=0.1)
+
+    def test_wake_bench_from_files(self):
+        levels = [0.5] * 16
+        levels[0] = 0.51
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "wake_ic0.dat", burst(levels))
+            figures = dict(readout.wake_bench(Path(folder)))
+        # row 0 is 10 mV off, so the first good sample is row 1: 0.5 + 1.8 + 0.6 us - 0.2 us after the request
+        self.assertAlmostEqual(figures["first_valid_us"], 2.7, delta=0.01)
+        self.assertAlmostEqual(figures["row_us"], 1.8, delta=0.01)
+        self.assertAlmostEqual(figures["row0_error_mv"], 10, delta=0.01)
+
+    def test_empty_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(readout.main(["readout.py", "column", folder]), 1)
+            self.assertEqual(readout.main(["readout.py", "mc", folder]), 1)
+
+
+class FixedPattern(unittest.TestCase):
+    @staticmethod
+    def spread(mean, step):
+        return [mean + (step if pixel % 2 else -step) for pixel in range(16)]
+
+    def test_known_answer(self):
+        held = {"1p": self.spread(1.6, 0.01), "1n": self.spread(1.4, 0.01), "1u": self.spread(1.2, 0.01)}
+        corrected = {"1p": self.spread(0.8, 0.001), "1n": self.spread(0.6, 0.001), "1u": self.spread(0.45, 0.001)}
+        figures = readout.fpn(held, corrected)
+        sigma = 0.01 * math.sqrt(16 / 15)
+        self.assertAlmostEqual(figures["fpn_before_1p_pct"], 100 * sigma / 0.4, places=6)
+        self.assertAlmostEqual(figures["fpn_after_1n_pct"], 100 * sigma / 10 / 0.35, places=6)
+        self.assertAlmostEqual(figures["fpn_reduction_1u_pct"], 100 * (1 - (sigma / 10 / 0.35) / (sigma / 0.4)), places=6)
+
+    def test_worst_is_the_largest_in_either_order(self):
+        held = {"1p": self.spread(1.6, 0.01), "1n": self.spread(1.4, 0.01), "1u": self.spread(1.2, 0.01)}
+        for big in ("1p", "1u"):
+            corrected = {label: self.spread(level, 0.004 if label == big else 0.001)
+                         for label, level in (("1p", 0.8), ("1n", 0.6), ("1u", 0.45))}
+            figures = readout.fpn(held, corrected)
+            self.assertEqual(figures["fpn_after_worst_pct"], figures[f"fpn_after_{big}_pct"])
+            self.assertGreater(figures["fpn_after_worst_pct"], figures["fpn_after_1n_pct"])
+
+    def test_reversed_swing_fails(self):
+        held = {"1p": self.spread(1.2, 0.01), "1u": self.spread(1.6, 0.01)}
+        corrected = {"1p": self.spread(0.8, 0.001), "1u": self.spread(0.45, 0.001)}
+        with self.assertRaises(readout.ReadoutError):
+            readout.fpn(held, corrected)
+
+    def test_short_column_fails(self):
+        held = {"1p": self.spread(1.6, 0.01)[:15], "1u": self.spread(1.2, 0.01)}
+        corrected = {"1p": self.spread(0.8, 0.001), "1u": self.spread(0.45, 0.001)}
+        with self.assertRaises(readout.ReadoutError):
+            readout.fpn(held, corrected)
+
+    def test_population_is_not_used(self):
+        values = self.spread(1.0, 0.01)
+        self.assertNotAlmostEqual(statistics.stdev(values), statistics.pstdev(values), places=6)
+
+
+if __name__ == "__main__":
+    unittest.main()
