@@ -69,14 +69,18 @@ clean:
 CONFIG := signoff/burstpixelcolumn.toml
 CORNER ?= tt
 SEED ?= 7
+# process names stand for the corner of the limits file that has that process
+CORNER_ss := ss_cold
+CORNER_ff := ff_hot
+CORNER_NAME = $(or $(CORNER_$(CORNER)),$(CORNER))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 column wake swing bias ota powerdown cosim_walk: all
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME)
 
 # the fixed-seed mismatch set; SEED picks another draw of its samples
 mc: all
-	signoff sim $(CONFIG) mc --corner $(CORNER) --seed $(SEED)
+	signoff sim $(CONFIG) mc --corner $(CORNER_NAME) --seed $(SEED)
 
 # own tests, then every configuration whole
 test:

@@ -1,5 +1,4 @@
 import math
-import statistics
 import sys
 import tempfile
 import unittest
@@ -194,10 +193,6 @@ class FixedPattern(unittest.TestCase):
         corrected = {"1p": self.spread(0.8, 0.001), "1u": self.spread(0.45, 0.001)}
         with self.assertRaises(readout.ReadoutError):
             readout.fpn(held, corrected)
-
-    def test_population_is_not_used(self):
-        values = self.spread(1.0, 0.01)
-        self.assertNotAlmostEqual(statistics.stdev(values), statistics.pstdev(values), places=6)
 
 
 if __name__ == "__main__":

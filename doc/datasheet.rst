@@ -1,0 +1,124 @@
+burstpixelcolumn datasheet
+==========================
+
+burstpixelcolumn is one readout column of sixteen logarithmic 3T pixels with reset-drain double
+sampling. Each pixel's reset gate sits at vrst, so its sense node settles where the reset transistor
+M1 carries the photocurrent, about 60 mV lower for each decade at room temperature. A burst reads
+the source follower twice, once at that level (vs) and once while the pixel's reset drain is pulled
+to vrdrl, which clamps the sense node near vrdrl (vr). The difference vs - vr no longer holds the
+offsets of the follower, the select switch or the column, and it is presented on ``out`` as
+vrdrl - out = k (vs - vr).
+
+All figures below are from the schematic, with estimated wire loads, at the corners of the
+specification: tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V, 1.62 V, -20 C, resistors and
+capacitors high) and ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and capacitors low).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Level
+     - Use
+   * - vdd, vss
+     - 4.5 to 5.5 V, 0
+     - readout, drivers, bias
+   * - vddl
+     - 1.62 to 1.98 V
+     - sequencer and level-shifter inputs
+   * - vrst
+     - 4.5 V fixed
+     - reset gate of every pixel
+   * - vrdrh
+     - equal to vdd
+     - RDR high level, carries the photocurrent
+   * - vrdrl
+     - 2.2 V fixed
+     - RDR low level, clamp reference and OTA-input reset level
+   * - pd[15:0]
+     -
+     - sense nodes, where the photodiodes connect
+   * - clk, rst_n, wake_req
+     - vddl
+     - 10 MHz clock, asynchronous reset (low), burst request
+   * - out
+     - 1.2 to 2.2 V
+     - corrected sample, read as vrdrl - out while valid is high, load at most 50 fF
+   * - valid, busy
+     - vddl
+     - out is valid, a burst is running
+
+vrst and vrdrl are fixed levels that do not follow vdd. vrdrl = 2.2 V lies 0.45 V below the sense
+node at 1 uA at ss_cold (2.65 V), and the column line at the reference sample stays at 0.87 V or
+more there, 0.37 V above the level down to which the column sink holds its current.
+
+Operation
+---------
+
+A burst starts on a rising edge of wake_req, which is synchronised in two flip-flops. The request
+must stay high until busy rises, and it must be seen low again before another burst can start, so a
+request held high gives one burst and no more. en and busy rise two clock cycles after the edge is
+caught. For 20 cycles the bias and the OTA settle while s1, s2, rz and cl are closed with no row
+selected, so Cs, Cr, the OTA input and the clamp output start every burst from known levels. Rows 0
+to 15 follow, 18 cycles each, and one more period completes row 15. en and busy fall one cycle
+after the last valid window closes, and every output of the sequencer is then 0.
+
+.. list-table:: Row timing, cycle numbers within the 18-cycle period of row i
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0
+     - sel[i] high
+   * - 4 to 7
+     - s1 high, Cs tracks the signal level
+   * - 8
+     - rdr high (row i's RDR line to vrdrl), cl high (out to vrdrl), rz high (ota_in to vrdrl)
+   * - 9
+     - rz low
+   * - 10
+     - rs high (OTA follows Cs), s2 high (Cr tracks the reference)
+   * - 12
+     - s2 low
+   * - 13
+     - rdr low, sel[i] low
+   * - 14
+     - cl low, out holds vrdrl with the OTA at vs
+   * - 15
+     - rs low
+   * - 16
+     - rr high, out moves by k (vr - vs)
+   * - 21 (cycle 3 of the next period)
+     - valid high
+   * - 26 (cycle 8 of the next period)
+     - valid low, rr low, and the next row's cl and rz high
+
+rr stays closed while valid is high, so out is driven from Cr through the OTA for the whole window
+and carries no charge injection from an opening switch. The first valid sample comes 43 cycles
+after the clock edge that catches the request, and each further one 18 cycles later.
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Pixel recovery and burst interval
+---------------------------------
+
+Pulling RDR low discharges the sense node to vrdrl, and after the pulse M1 recharges it toward its
+logarithmic level with a current that falls as the node approaches it. A pixel at 1 pA is within
+10 mV of its level 1.6 ms after the pulse, within 5 mV after 2.3 ms and within 1 mV after 4.1 ms
+(pixel with 35 fF on pd at tt, by-hand ngspice transient of 20 ms). At 10 pA these times are ten
+times shorter. Bursts should therefore be at least 5 ms apart where the scene holds pixels near
+1 pA, or the darkest rows read high.
+
+Sense-node leakage
+------------------
+
+M1's source is the only diffusion on the sense node, so its leakage stays below the 1 pA test
+point. In the column bench at ff_hot a dark row reads 30.7 mV above the same row at 1 pA, and in a
+by-hand operating point of one pixel at ff, 85 C the sense node moves 39 mV between 0 and 1 pA,
+which corresponds to about 0.4 pA of leakage. ngspice's default gmin of 1 pS would add 3 pA at the
+sense node, so every simulation of this macro runs with gmin = 1 fS.
