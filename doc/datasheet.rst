@@ -102,7 +102,79 @@ after the clock edge that catches the request, and each further one 18 cycles la
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Corrected swing, 1 pA to 1 uA
+     - 448 mV
+     - 402 mV
+     - 489 mV
+     - at least 250 mV
+   * - Residual FPN, worst of 1 pA, 1 nA and 1 uA, worst of 6 samples
+     - 0.36 %
+     - 0.40 %
+     - 0.32 %
+     - at most 1.5 % (0.6 % stretch)
+   * - FPN reduction, least of 6 samples
+     - 80.7 %
+     - 80.9 %
+     - 81.0 %
+     - at least 75 %
+   * - Wake request to first valid sample
+     - 4.35 us
+     - 4.35 us
+     - 4.35 us
+     - at most 5 us
+   * - Row interval
+     - 1.80 us
+     - 1.80 us
+     - 1.80 us
+     - at most 2 us
+   * - Bias start-up to 95 %
+     - 0.20 us
+     - 0.21 us
+     - 0.18 us
+     - at most 2 us
+   * - Column sink current
+     - 8.0 uA
+     - 6.1 uA
+     - 11.3 uA
+     -
+   * - Active current (vdd, vrdrh, vrdrl, vrst), photocurrent excluded
+     - 43.0 uA
+     - 31.2 uA
+     - 58.2 uA
+     - at most 80 uA at tt
+   * - Power-down current, all five supplies, dark, clock stopped
+     -
+     -
+     - 16.2 nA
+     - at most 200 nA at ff_hot
+   * - OTA phase margin, clamp load
+     - 79.2 deg
+     - 85.3 deg
+     - 73.9 deg
+     - at least 55 deg
+   * - OTA unity-gain frequency, clamp load
+     - 12.0 MHz
+     - 11.5 MHz
+     - 12.4 MHz
+     -
+   * - Row 0 against row 15, equal photocurrent
+     - 0.20 mV
+     - 0.11 mV
+     - 0.39 mV
+     - at most 2 mV
+
+Every figure of the table is from ``make check`` (``signoff run signoff/burstpixelcolumn.toml``)
+on a clean clone of commit a6f9abf, read from its row table or, for the sink current, the
+unity-gain frequency and the active current away from tt, from the logs of its bias, OTA and column
+benches.
 
 Pixel recovery and burst interval
 ---------------------------------

@@ -39,3 +39,56 @@ the previous reading to vcl, about 0.7 V, and a proportionally smaller error.
 cl is now also closed during the 20-cycle wait, together with s1, s2 and rz, so out starts every
 burst at vcl. The same bench then gave 0.20 mV for both starting levels and a first valid sample
 4.35 us after the request.
+
+The 1 pA row was reading about 4 pA
+-----------------------------------
+
+In a by-hand operating point of one pixel at tt the sense node moved only 7.8 mV between 0 and 1 pA.
+ngspice puts its gmin (1 pS by default) across every junction, and at 3.3 V on the sense node that
+is 3.3 pA, three times the 1 pA test point. The configuration now sets ``gmin=1e-15`` for every
+simulation. The sense node then moves 124 mV between 0 and 1 pA at tt and 39 mV at ff_hot, where
+the kit's own junction leakage (about 0.4 pA) takes over, and the column bench's dark row reads
+30.7 mV above the 1 pA row at ff_hot.
+
+OTA loop gain and current
+-------------------------
+
+With the NMOS mirror and output devices at L = 0.5 um the OTA's loop gain was 54 dB (49 dB at
+ff_hot). They are now 1 um long, for 85 to 90 dB. With the bias PMOS at L = 2 um channel-length
+modulation raised the supply current to 32 uA at ff_hot. L = 3 um brings it to 25.7 uA.
+
+The first version of the OTA bench printed 320.8 deg for the planted fault, because that loop's
+phase rises from DC and was unwrapped upwards. The bench now folds the margin into -180 to 180 deg.
+Two candidate faults were too weak to plant: a shorted nulling resistor left 64 deg, and a tenth of
+the Miller capacitor 52.7 deg at ff_hot only. The planted slip returns the nulling resistor to the
+mirror's diode node instead, which gives about -39 deg at every corner.
+
+Bias start-up
+-------------
+
+Sensing the start-up on the PMOS side fired too early during a 1 us supply ramp at ss_cold, because
+the PMOS gate lags vdd by about a threshold, and the core then crept up from leakage for over 6 us.
+The latch is now set by an NMOS copy of the core's NMOS diode. With a 0.42/8 pull-up the latch
+settled with the kick half on and the sink at 48 uA, so the sense device is now 40/1 against a
+stack of two 0.42/20 PMOS, setting the latch at about 0.3 uA, 2.1 times below the least working
+current. On a fast ramp at ss_cold the latch powered up set through the gate coupling of its long
+PMOS. The stack's gates now go to vss through a small switch, a MOS capacitor slows ``start`` and its
+pull-up is a weaker three-device stack.
+
+The bias bench first showed the sink current flipping by 2.5 % on every time step with all nodes
+settled, which was trapezoidal ringing on the en nodes. The bench now uses Gear integration.
+
+Level shifter at the slow crossing
+----------------------------------
+
+With 1 um pull-downs the shifter did not flip at ss, -20 C and vddl = 1.62 V against vdd = 5.5 V.
+2 um pull-downs with 0.42/2 cross-coupled PMOS flip there in at most 4.6 ns.
+
+Gate-level sequencer and a coarse time step
+-------------------------------------------
+
+A transistor-level run of the synthesised sequencer with a running clock and ngspice's default time
+step control took 400 ps steps across the 2 ns clock edges, and the cycle counter jumped from 3 to 0.
+The same netlist is correct with ``.option trtol=1``, with a 2 ns step or with 0.2 ns edges, so this
+is a numerical error. The powerdown bench stops the clock and is not affected. Any deck that clocks
+the gate netlist must limit its step.

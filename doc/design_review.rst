@@ -23,20 +23,20 @@ unless stated).
      - rz resets ota_in to vrdrl before every read of Cs. During the 20-cycle wait s1, s2, rz and
        (since the first wake run) cl are closed with no row selected. ota_in is 1.3 % of Cs.
      - wake and column benches run twice, with Cs, Cr and ota_in started at 0 V and at vdd.
-       ``row0_error_mv`` RESULT_DR1
+       ``row0_error_mv`` 0.20 mV at tt, 0.11 mV at ss_cold, 0.39 mV at ff_hot against 2 mV, first valid sample 4.35 us at every corner (``make check``, commit a6f9abf). The first wake run read 2.5 to 2.7 mV, fixed by closing cl in the wait (design notes).
    * - DR2
      - The corrected swing was budgeted at 85 mV a decade; with the reset gate fixed the sense node
        moves by UT ln 10 a decade, and estimates at ss_cold fell to 0.22 to 0.28 V against 250 mV.
      - blocking
      - M1 long and narrow (2/10) so that 1 uA is in strong inversion, vrdrl at 2.2 V for a low
        on-resistance at the reference, k above 0.95 and ota_in under 2 % of Cs.
-     - swing bench at ss_cold, run first: RESULT_DR2
+     - swing bench at ss_cold, run first: 173 mV at first, from a bench and row-table fault (design notes), then 402 mV at ss_cold, 448 mV at tt and 489 mV at ff_hot (``make check``, commit a6f9abf). The plan's levers were not needed.
    * - DR3
      - A 40-bit co-simulated output vector is misread above bit 31 by ngspice's Verilator shim.
      - blocking
      - RDR is gated per row in the 5 V domain, so the sequencer drives 26 outputs in one vector.
      - cosim_walk bench, every output walked high and low, two runs through alterparam:
-       RESULT_DR3
+       0 wrong bits, 26 outputs each seen high and low (``make check``, commit a6f9abf).
    * - DR4
      - A straight log line through the corrected output misses the transistors by 16 mV or more,
        since M1 leaves weak inversion near 1 uA.
@@ -50,26 +50,26 @@ unless stated).
      - The photodiode is a bench current source with 35 fF. M1's source is the only diffusion on
        the sense node. The simulator's gmin is set to 1 fS, because its default of 1 pS adds 3 pA
        at the sense node.
-     - column bench, a third run with row 0 dark: ``dark_step_mv`` RESULT_DR5
+     - column bench, a third run with row 0 dark: ``dark_step_mv`` 30.7 mV at ff_hot, 98.1 mV at tt, 94.3 mV at ss_cold, against 15 mV (``make check``, commit a6f9abf).
    * - DR6
      - A bias that just meets 95 % in 2 us still moves the sink current 3 % between row 0's two
        samples, and a slow supply ramp can leave the beta multiplier unstarted.
      - serious
      - 20-cycle wait. The bias settles within 0.5 % in about 0.3 us. Start-up latch sensed on the
        NMOS diode.
-     - bias bench at every corner: RESULT_DR6
+     - bias bench at every corner: start-up 0.18 to 0.21 us, sink step between row 0's samples below 1e-8 %, end of a 1 ms ramp within 0.001 % of the normal current (``make check``, commit a6f9abf).
    * - DR7
      - FPN reduction is a ratio of two 16-pixel deviations taken as the worst of six samples, so
        it misses 75 % in many seed sets with a large follower.
      - serious
      - M2 fixed at 0.42/0.5 and M1 at 20 um2. The 0.6 % stretch is reported, not promised.
-     - ``make mc SEED=...`` with three further seeds at tt, outside CI: RESULT_DR7
+     - ``make mc SEED=...`` with three further seeds at tt, outside CI: worst residual 0.383, 0.359 and 0.364 %, least reduction 87.8, 85.9 and 82.9 % for seeds 8, 9 and 10, every sample met (doc/budget.rst).
    * - DR8
      - mc is 18 runs of three co-simulated transients, and a fault aimed at an FPN row would rerun
        all of them.
      - serious
      - mc transients end once row 15's window has closed. The planted fault aims at the OTA bench.
-     - one whole ``make check`` on 8 cores: RESULT_DR8
+     - one whole ``make check`` on 8 cores: 10 min 55 s wall, 82 CPU minutes, fault phase included (doc/budget.rst).
    * - DR9
      - valid rose on the edge on which rr opened, so out still carried the switch's charge
        injection.
@@ -77,7 +77,7 @@ unless stated).
      - rr now stays closed through the valid window and opens with the next row's cl and rz
        (cycle 8), after the first swing run showed a 165 mV shift from that injection.
      - column bench, ``valid_droop_mv`` between 20 ns after valid rises and 20 ns before it
-       falls: RESULT_DR9
+       falls: at most 0.043 mV at ff_hot against 1 mV (``make check``, commit a6f9abf).
    * - SR1
      - A wake_req held high until busy falls would start a second burst at once, reading every
        pixel about 32 us after its last RDR pulse, when a 1 pA pixel is still about 90 mV from
@@ -86,4 +86,4 @@ unless stated).
      - A burst starts only on a synchronised rising edge of wake_req, which must be seen low
        before the sequencer re-arms.
      - cosim_walk bench, second run with the request held high past the end of the burst:
-       RESULT_SR1
+       one burst, 0 wrong bits, in ``make check`` at commit a6f9abf. A scratch copy of the sequencer that starts on the level instead of the edge gave two bursts and 253 wrong bits in the same bench.

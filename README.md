@@ -22,11 +22,36 @@ sequencer uses sky130_fd_sc_hd cells at 1.8 V.
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| Rows read in photocurrent order, wake to sleep | at least 16 | 16 | 16 | 16 |
+| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.360 | 0.402 | 0.322 |
+| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.353 | 0.391 | 0.322 |
+| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.320 | 0.362 | 0.295 |
+| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.360 | 0.402 | 0.322 |
+| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 80.7 | 80.9 | 81.0 |
+| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 81.2 | 81.6 | 81.7 |
+| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 83.0 | 83.2 | 83.4 |
+| Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 448 | 402 | 489 |
+| Wake edge to first valid sample (us) | at most 5 | 4.35 | 4.35 | 4.35 |
+| Further valid samples, interval (us) | at most 2 | 1.80 | 1.80 | 1.80 |
+| Bias start-up to 95 % (us) | at most 2 | 0.198 | 0.213 | 0.180 |
+| Power-down current, all supplies (nA) | at most 200 | | | 16.2 |
+| Active current, photocurrent excluded (uA) | at most 80 | 43.0 | | |
+| OTA phase margin with its clamp load (deg) | at least 55 | 79.2 | 85.3 | 73.9 |
+| Model against transistors (mV) | at most 10 | open | open | open |
+| Sequencer bench failures, reset unknowns, flow slack and violations | as locked | open | | |
 
-Every figure above is from the schematic (estimated wire loads and junction areas, no layout yet),
-made by the run named under the table. No figure comes from an extracted layout or from the model
-yet. Rows still open are printed by every run from `signoff/pending`.
+Source: schematic for every figure. Run: `make check` (`signoff run signoff/burstpixelcolumn.toml`)
+on a clean clone of commit a6f9abf, 8 cores, verdict SIGNOFF OPEN. Rows of our own from the design
+review (co-simulated output walk, one burst per request, row 0 error, dark row, valid-window droop,
+sink step and slow supply ramp) are met in the same run and listed in `doc/design_review.rst`. The
+model, the sequencer's own bench, its flow and the drawn core are not built yet and stand in
+`signoff/pending`.
+
+The corrected output of every row of the column bench against its photocurrent is in
+`doc/transfer.png` (`signoff sim signoff/burstpixelcolumn.toml column --corner C` at commit 49014ae,
+drawn by `doc/plot_transfer.py`).
 
 ## Running it
 
