@@ -184,13 +184,18 @@ def logic_level(table):
     return max(column(table, "vddl"))
 
 
+def tables(folder, pattern):
+    """Every table of the folder whose name fits the pattern, in name order; none is an error."""
+    paths = sorted(folder.glob(pattern))
+    if not paths:
+        raise ReadoutError(f"{folder}: no {pattern}")
+    return [(path, read_table(path)) for path in paths]
+
+
 def column_bench(folder):
     figures = []
-    runs = sorted(folder.glob("column_ic*.dat"))
-    if not runs:
-        raise ReadoutError(f"{folder}: no column_ic*.dat")
-    for path in runs:
-        table = read_table(path)
+    runs = tables(folder, "column_ic*.dat")
+    for path, table in runs:
         high = logic_level(table)
         rows = samples(table, high)
         asleep, quiet = asleep_at_end(table, high, 0.5e-6)
@@ -199,21 +204,20 @@ def column_bench(folder):
                     ("active_ua", 1e6 * active_current(table, high)),
                     ("sleep_ua", 1e6 * quiet),
                     ("valid_droop_mv", 1000 * max(abs(row["early"] - row["corrected"]) for row in rows))]
-    dark = folder / "column_dark.dat"
-    if dark.is_file():
-        lit = samples(read_table(runs[0]), high)[0]["corrected"]
-        unlit = samples(read_table(dark), high)[0]["corrected"]
-        figures.append(("dark_step_mv", 1000 * (unlit - lit)))
+
+    # row 0 dark against row 0 at 1 pA, both started with the capacitors at 0 V
+    by_name = {path.name: table for path, table in runs}
+    if "column_ic0.dat" not in by_name:
+        raise ReadoutError(f"{folder}: no column_ic0.dat")
+    row0 = [samples(table, logic_level(table))[0]["corrected"]
+            for table in (by_name["column_ic0.dat"], read_table(folder / "column_dark.dat"))]
+    figures.append(("dark_step_mv", 1000 * (row0[1] - row0[0])))
     return figures
 
 
 def wake_bench(folder):
     figures = []
-    runs = sorted(folder.glob("wake_ic*.dat"))
-    if not runs:
-        raise ReadoutError(f"{folder}: no wake_ic*.dat")
-    for path in runs:
-        table = read_table(path)
+    for path, table in tables(folder, "wake_ic*.dat"):
         high = logic_level(table)
         rows = samples(table, high)
         if len(rows) != ROWS:

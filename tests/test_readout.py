@@ -136,11 +136,21 @@ class Rows(unittest.TestCase):
             self.assertAlmostEqual(want, got, places=6)
 
     def test_column_bench_from_files(self):
+        dark = list(self.LEVELS)
+        dark[0] += 0.030
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "column_ic0.dat", burst(self.LEVELS))
+            write(folder, "column_dark.dat", burst(dark))
             figures = dict(readout.column_bench(Path(folder)))
             self.assertEqual(figures["rows_in_order"], 16)
             self.assertAlmostEqual(figures["active_ua"], 40, delta=0.1)
+            self.assertAlmostEqual(figures["dark_step_mv"], 30, delta=0.01)
+
+    def test_column_bench_needs_the_dark_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "column_ic0.dat", burst(self.LEVELS))
+            with self.assertRaises(readout.ReadoutError):
+                readout.column_bench(Path(folder))
 
     def test_wake_bench_from_files(self):
         levels = [0.5] * 16

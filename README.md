@@ -49,9 +49,9 @@ sink step and slow supply ramp) are met in the same run and listed in `doc/desig
 model, the sequencer's own bench, its flow and the drawn core are not built yet and stand in
 `signoff/pending`.
 
-The corrected output of every row of the column bench against its photocurrent is in
-`doc/transfer.png` (`signoff sim signoff/burstpixelcolumn.toml column --corner C` at commit 49014ae,
-drawn by `doc/plot_transfer.py`).
+The corrected output of every row of the column bench against its photocurrent is drawn in
+`doc/transfer.png`, and out, valid and busy through one burst at tt in `doc/burst.png`. Both come
+from the column bench tables of the same `make check` run, drawn by `doc/plots.py`.
 
 ## Running it
 
@@ -71,7 +71,7 @@ The project needs `signoff`, the sign-off command that judges it. Its last line 
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items in `signoff/pending`. Besides it: ngspice 45 with XSPICE and `vlnggen`, Verilator,
 Yosys with read_slang, GNU make and Python 3 (standard library only, plus matplotlib for
-`doc/plot_transfer.py`).
+`doc/plots.py`).
 
 ## Layout of the repository
 
