@@ -49,7 +49,10 @@ vrdrl is 2.2 V. It lies 0.45 V below the sense node at 1 uA at ss_cold, where th
 least 0.25 V, and it keeps the column line at the reference at 0.87 V or more at ss_cold, against the
 sink's 0.5 V limit. M1 (2/10) is in strong inversion at 1 uA, which adds swing, and its on-resistance
 at the reference takes back about 50 mV at 1 uA (the sense node sits 46 mV below vrdrl at ss_cold).
-The chain gain from the column line to vrdrl - out is 0.94 to 0.95.
+The chain gain from the column line to vrdrl - out is 0.94 to 0.95. It is the charge sharing of
+Cs and Cr with ota_in (1.3 % of Cs) times the clamp's k. The clamp capacitor is 24 x 24 um (1.17 pF
+at the typical corner) rather than 1 pF, because with 1 pF and 50 fF on out k falls to 0.943 at the
+low-capacitance corner.
 
 The corrected swing from 1 pA to 1 uA is 448 mV at tt, 402 mV at ss_cold and 489 mV at ff_hot (swing bench in ``make check`` on a clean clone of commit a6f9abf), against the 250 mV limit.
 
@@ -71,20 +74,24 @@ Mismatch
 
 Each sample is one column of sixteen pixels read at 1 pA, 1 nA and 1 uA. FPN is the sample
 standard deviation over the sixteen pixels, divided by the mean swing of the same sample from 1 pA
-to 1 uA. The table gives the worst of six samples for each seed at tt (``make mc SEED=N``, outside
-CI except seed 7, which is the configuration's own draw in ``make check``).
+to 1 uA. The table gives the worst of six samples at tt for the configuration's own draw, which
+``make check`` runs at every corner, and for further draws by ``make mc SEED=N`` outside CI.
 
 .. list-table::
    :header-rows: 1
 
-   * - Seed
+   * - Draw
      - worst residual FPN (%)
      - least reduction (%)
      - run
+   * - own draw
+     - 0.360 (tt), 0.402 (ss_cold), 0.322 (ff_hot)
+     - 80.7 (tt), 80.9 (ss_cold), 81.0 (ff_hot)
+     - ``make check`` at commit a6f9abf
    * - 7
-     - 0.402 (ss_cold), 0.360 (tt)
-     - 80.7 (tt)
-     - ``make check`` at commit a6f9abf, every corner
+     - 0.331
+     - 89.3
+     - ``make mc SEED=7``
    * - 8
      - 0.383
      - 87.8
@@ -98,8 +105,8 @@ CI except seed 7, which is the configuration's own draw in ``make check``).
      - 82.9
      - ``make mc SEED=10``
 
-The 0.6 % stretch row holds in every sample of these runs. Seeds 8 to 10 ran at commit a6f9abf's
-circuits (the working tree of commit 49014ae with only the Makefile and tests changed since).
+The 0.6 % stretch row holds in every sample of these runs. The seeded draws ran on the circuits and
+benches of commit a6f9abf.
 
 CI cost
 -------
