@@ -63,6 +63,9 @@ Active current is the mean of vdd, vrdrh, vrdrl and vrst from en rising to en fa
 bench, less the photocurrents, which return through a separate source. In ``make check`` at commit a6f9abf it is 43.0 uA at tt, 31.2 uA at ss_cold and 58.2 uA at ff_hot, against 80 uA at tt. At tt it
 splits into about 25 uA for the OTA (including its 2 uA reference), 8 uA for the column sink, 4 uA
 for the rest of the bias, and about 6 uA for the level shifters and RDR drivers while they switch.
+The OTA's rising slew into the 1.2 to 1.3 pF that it sees while cl is closed is 8 to 11 V/us, below
+the plan's 15 V/us. Its largest step (about 1.2 V) still settles well within the 600 ns that cl is
+closed, and the row figures above include it.
 The bias current follows the constant-gm law, so the sink runs at 6.1 uA at ss_cold and 11.3 uA at
 ff_hot (bias bench).
 
@@ -112,7 +115,8 @@ CI cost
 -------
 
 One ``make check`` on a clean clone with an empty HOME took 10 min 55 s of wall time on 8 cores
-and 82 CPU minutes (commit a6f9abf). Building the co-simulation library, synthesising the sequencer
+and 82 CPU minutes (commit a6f9abf). The same run at commit 06a4658, beside a copy of the locked
+files so that the lock check ran too, took 10 min 51 s. Building the co-simulation library, synthesising the sequencer
 and the own tests take well under a minute of it. The runs of ``signoff run`` are these.
 
 .. list-table::
