@@ -21,7 +21,8 @@ reference level.
 
 The bench now holds en to the end of the last window. RR now stays closed through the valid window and
 opens at cycle 8 of the next row period, together with cl and rz, so ota_in is driven by Cr (1 pF)
-whenever out is read. The same run then gave 366 mV at ss_cold, 414 mV at tt and 461 mV at ff_hot.
+whenever out is read. The same run then gave 366 mV at ss_cold, 414 mV at tt and 461 mV at ff_hot,
+before the gmin change below, which raised them to 402, 448 and 489 mV.
 
 Row 0 read 2.5 mV off the other rows
 ------------------------------------
@@ -92,3 +93,17 @@ step control took 400 ps steps across the 2 ns clock edges, and the cycle counte
 The same netlist is correct with ``.option trtol=1``, with a 2 ns step or with 0.2 ns edges, so this
 is a numerical error. The powerdown bench stops the clock and is not affected. Any deck that clocks
 the gate netlist must limit its step.
+
+Synthesis steps in the wrong order
+----------------------------------
+
+Yosys's ``check -assert`` first flagged every sequencer output as undriven, because the Liberty file
+was read after the design. ``read_liberty -lib`` now comes first. ``insbuf`` placed before
+``opt_clean -purge`` inserted 51 buffers. Placed after it, only the merged en and busy net gets one.
+
+Bias bench printed extra figures
+--------------------------------
+
+The first bias bench took its values with ``.meas``, whose result lines signoff also reads as
+``name = number`` figures. The bench now takes sample means over short windows with ``let`` and
+prints only its figures.
