@@ -41,15 +41,40 @@ cosim: $(BUILD)/sequencer_cosim.so
 gates: $(BUILD)/sequencer_gates.sp
 
 # Co-simulation library
+# ngspice's Verilator shim frees the VerilatedContext as soon as its setup
+# returns, and it reports an output bit only when it changes, so d_cosim's
+# output memory, which ngspice leaves uninitialised, can swallow a bit's first
+# rising edge. The shim is therefore built from a copy in build/ that keeps the
+# context and reports every output once at the start of each run. vlnggen finds
+# the copy first on ngspice's sourcepath.
+SHIM_SOURCE := $(dir $(realpath $(shell command -v $(NGSPICE))))../share/ngspice/scripts/src
+SHIM := $(BUILD)/shim
+
+$(SHIM)/verilator_shim.cpp:
+	@test -f $(SHIM_SOURCE)/verilator_shim.cpp || { echo "no verilator_shim.cpp in $(SHIM_SOURCE)"; exit 1; }
+	rm -rf $(SHIM)
+	mkdir -p $(SHIM)
+	cp -r $(SHIM_SOURCE)/. $(SHIM)/
+	sed -i -e '1i #include <cstring>' \
+		-e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+		-e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+		-e 's/^\( *\)pinfo->step = step;/&\n\1memset(previous_output, 2, sizeof previous_output);/' $@
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $@
+	grep -q 'new Vlng{contextp}' $@
+	grep -q 'memset(previous_output, 2' $@
+	printf 'setcs sourcepath = ( %s $$sourcepath )\n' "$(abspath $(SHIM))" > $(SHIM)/.spiceinit
+
 # vlnggen names the library after the last .v file, which gives ".so" for
 # SystemVerilog sources, and it refuses a folder that holds an inputs.h, so it
 # runs in a fresh folder of its own.
-$(BUILD)/sequencer_cosim.so: $(COSIM_RTL)
+$(BUILD)/sequencer_cosim.so: $(COSIM_RTL) $(SHIM)/verilator_shim.cpp
 	rm -rf $(BUILD)/vlnggen
 	mkdir -p $(BUILD)/vlnggen
-	cd $(BUILD)/vlnggen && $(NGSPICE) vlnggen -- --top-module sequencer_cosim \
+	cd $(BUILD)/vlnggen && SPICE_USERINIT_DIR=$(abspath $(SHIM)) $(NGSPICE) vlnggen -- --top-module sequencer_cosim \
 		$(addprefix ../../,$(COSIM_RTL)) > vlnggen.log 2>&1
 	@test -f $(BUILD)/vlnggen/.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
+	@grep -q '$(abspath $(SHIM))/verilator_shim.cpp' $(BUILD)/vlnggen/_obj_dir/verilator_shim.d || \
+		{ echo "vlnggen did not build the shim copy in $(SHIM)"; exit 1; }
 	mv $(BUILD)/vlnggen/.so $@
 
 # Gate-level netlist
@@ -62,7 +87,7 @@ $(BUILD)/sequencer_gates.sp: $(BUILD)/sequencer_gates.json scripts/gates_to_spic
 	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) sequencer sequencer_gates $@
 
 clean:
-	rm -rf $(BUILD)/vlnggen $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_gates.* \
+	rm -rf $(BUILD)/vlnggen $(SHIM) $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_gates.* \
 		$(BUILD)/sequencer_synth.log
 
 # Benches through sign-off, one bench at one corner

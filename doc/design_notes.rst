@@ -107,3 +107,24 @@ Bias bench printed extra figures
 The first bias bench took its values with ``.meas``, whose result lines signoff also reads as
 ``name = number`` figures. The bench now takes sample means over short windows with ``let`` and
 prints only its figures.
+
+A row lost in one mismatch run
+------------------------------
+
+``make check`` on a clean clone of commit 5041e9d failed: in the tt sample 5 run of the mc bench,
+row 4 at 1 uA held 0 V on Cs, so that sample printed a residual FPN of 23 % and a reduction of
+59 %. The same deck, run again four times by hand, and the same sample in the two earlier
+``make check`` runs, read the row correctly.
+
+The row's select never rose. ngspice's d_cosim keeps its last outputs in event memory that it
+allocates without initialising, and the Verilator shim that vlnggen compiles reports an output bit
+only when it differs from the shim's own record, which starts at 0. Where the new memory happened to
+hold a ONE, the first rising edge of that bit matched it and was never sent. Whether it does depends
+on the heap's history, which changes with file paths and the environment. The shim also frees its
+VerilatedContext as soon as its setup returns.
+
+The Makefile now builds the co-simulation library from a copy of ngspice's shim in build/shim,
+patched so that it keeps its context and reports every output once at the start of each run. That
+first report writes the event memory. tests/test_cosim_memory.py runs the cosim_walk deck with
+every byte that realloc adds filled with ONE. With the shim as ngspice installs it, this gives 1894
+wrong bits and no burst. With the patched copy it gives 0 wrong bits and one burst.

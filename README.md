@@ -71,8 +71,12 @@ tt, ss (ss_cold) or ff (ff_hot).
 The project needs `signoff`, the sign-off command that judges it. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items in `signoff/pending`. Besides it: ngspice 45 with XSPICE and `vlnggen`, Verilator,
-Yosys with read_slang, GNU make and Python 3 (standard library only, plus matplotlib for
+Yosys with read_slang, gcc, GNU make and Python 3 (standard library only, plus matplotlib for
 `doc/plots.py`).
+
+The co-simulation library is built from a copy of ngspice's Verilator shim in `build/shim`,
+patched by the Makefile, because the shim as installed can drop the first rising edge of an output
+(see `doc/design_notes.rst`). Nothing of ngspice's is kept in the repository.
 
 ## Layout of the repository
 
