@@ -116,7 +116,7 @@ CI cost
 
 One ``make check`` on a clean clone with an empty HOME took 10 min 55 s of wall time on 8 cores
 and 82 CPU minutes (commit a6f9abf). The same run at commit 06a4658, beside a copy of the locked
-files so that the lock check ran too, took 10 min 51 s. Building the co-simulation library, synthesising the sequencer
+files so that the lock check ran too, took 10 min 51 s, and at commit cb464db 10 min 13 s. Building the co-simulation library, synthesising the sequencer
 and the own tests take well under a minute of it. The runs of ``signoff run`` are these. The
 minutes a run are estimates: column and wake from single-bench ``signoff sim`` runs at tt (3.2 and
 about 1.5 minutes on one thread), mc as the remainder of the 82 CPU minutes shared over its 18 runs,

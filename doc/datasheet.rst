@@ -172,7 +172,7 @@ Characteristics
      - at most 2 mV
 
 Every figure of the table is from ``make check`` (``signoff run signoff/burstpixelcolumn.toml``)
-on a clean clone of commit a6f9abf, read from its row table or, for the sink current, the
+on a clean clone of commit a6f9abf (the same figures again at commit cb464db), read from its row table or, for the sink current, the
 unity-gain frequency and the active current away from tt, from the logs of its bias, OTA and column
 benches.
 

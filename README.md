@@ -43,8 +43,9 @@ sequencer uses sky130_fd_sc_hd cells at 1.8 V.
 | Sequencer bench failures, reset unknowns, flow slack and violations | as locked | open | | |
 
 Source: schematic for every figure. Run: `make check` (`signoff run signoff/burstpixelcolumn.toml`)
-on a clean clone of commit a6f9abf, 8 cores, verdict SIGNOFF OPEN, repeated at commit 06a4658
-with identical figures. Rows of our own from the design
+on a clean clone of commit a6f9abf, 8 cores, verdict SIGNOFF OPEN, repeated at commits 06a4658
+and cb464db with identical figures. The run at commit 5041e9d between them failed on one mismatch
+sample, from a fault of the co-simulation that is fixed at cb464db (`doc/design_notes.rst`). Rows of our own from the design
 review (co-simulated output walk, one burst per request, row 0 error, dark row, valid-window droop,
 sink step and slow supply ramp) are met in the same run and listed in `doc/design_review.rst`. The
 model, the sequencer's own bench, its flow and the drawn core are not built yet and stand in
