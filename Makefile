@@ -5,6 +5,8 @@ BUILD := build
 NGSPICE := ngspice
 YOSYS := yosys
 PYTHON := python3
+# a Python with the klayout module, for the layout script
+PYTHON_EXE ?= python3
 
 # Sequencer sources
 SEQUENCER_RTL := rtl/sequencer.sv
@@ -32,9 +34,9 @@ SYNTH_SCRIPT := \
 	tee -o $(BUILD)/sequencer_gates.stat stat -liberty $(LIBERTY); \
 	write_json $(BUILD)/sequencer_gates.json
 
-.PHONY: all cosim gates clean test check column mc wake swing bias ota powerdown cosim_walk
+.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk
 
-all: cosim gates
+all: cosim gates gds
 
 cosim: $(BUILD)/sequencer_cosim.so
 
@@ -86,9 +88,20 @@ $(BUILD)/sequencer_gates.json: $(SEQUENCER_RTL)
 $(BUILD)/sequencer_gates.sp: $(BUILD)/sequencer_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) sequencer sequencer_gates $@
 
+# Layout of the core and its cells, drawn from the script every time
+LAYOUT_CELLS := pixel sampler clamp ota core
+
+gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+$(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) &: layout/core_layout.py
+	$(PYTHON_EXE) layout/core_layout.py $(BUILD)/gds
+
+doc/core.png: $(BUILD)/gds/core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 clean:
 	rm -rf $(BUILD)/vlnggen $(SHIM) $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_gates.* \
-		$(BUILD)/sequencer_synth.log
+		$(BUILD)/sequencer_synth.log $(BUILD)/gds
 
 # Benches through sign-off, one bench at one corner
 CONFIG := signoff/burstpixelcolumn.toml
@@ -102,6 +115,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 column wake swing bias ota powerdown cosim_walk: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME)
+
+# DRC, LVS, extraction and the core's own row, then the benches that hold the drawn cells
+layout: all
+	signoff run signoff/core.toml
+	signoff sim $(CONFIG) swing ota wake column --corner $(CORNER_NAME)
+
+# the shortest bench of each block at the crossings of the supply, temperature and passive
+# ranges, outside CI; CROSSING picks one of the corners of benches/crossings.toml
+CROSSING ?= ss_cold_5v5,ff_hot_4v5,ff_rc_high,ss_rc_low
+crossings: all
+	signoff sim benches/crossings.toml swing ota bias --corner $(CROSSING) --out $(BUILD)/signoff/crossings
 
 # the fixed-seed mismatch set; SEED picks another draw of its samples
 mc: all

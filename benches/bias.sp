@@ -19,7 +19,7 @@ Ren en_source en 1k
 Ven_b en_b_source 0 pwl(0 0 {ramp_time} {vdd*(1-en_follows)} {en_time} {vdd*(1-en_follows)} {en_time+5n} 0)
 Ren_b en_b_source en_b 1k
 
-Xbias en en_b iref_sink iref_ota vdd 0 bias
+Xbias en en_b iref_sink iref_ota iref_driver vdd 0 bias
 
 * column sink with the column line held at 1.0 V
 Xsink col iref_sink en 0 column_sink
@@ -27,9 +27,11 @@ Vcol col_source 0 1.0
 Rcol col_source col 100
 Cw_iref_sink iref_sink 0 10f
 
-* stand-in for the OTA bias diode
+* stand-ins for the bias diodes of the OTA and the out driver
 XMota_diode ota_bias ota_bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 Rota_bias ota_bias iref_ota 1k
+XMdriver_diode driver_bias driver_bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+Rdriver_bias driver_bias iref_driver 1k
 
 .control
 save i(Vcol)

@@ -21,17 +21,17 @@ Iph14 pd14 phgnd {1p*10**5.6}
 Iph15 pd15 phgnd {1p*10**6.0}
 
 * sample capacitors and the OTA input start at a rail
-.ic v(xcol.xcore.xsampler.cs)={ichigh*vdd} v(xcol.xcore.xsampler.cr)={ichigh*vdd} v(xcol.xcore.ota_in)={ichigh*vdd}
+.ic v(xcore.xsampler.cs)={ichigh*vdd} v(xcore.xsampler.cr)={ichigh*vdd} v(xcore.ota_in)={ichigh*vdd}
 
 .control
 set wr_vecnames
 set wr_singlescale
-save out valid busy en wake_req rdr vrdrl vddl xcol.xcore.xsampler.cs vdd#branch vrdrh#branch vrdrl#branch vrst#branch vph#branch
+save out valid busy en wake_req rdr vrdrl vddl xcore.xsampler.cs vdd#branch vrdrh#branch vrdrl#branch vrst#branch vph#branch
 
 * Cs, Cr and ota_in from 0 V
 tran 5n 34u
 let isupply = -(i(vdd) + i(vrdrh) + i(vrdrl) + i(vrst)) - i(vph)
-let cs = v(xcol.xcore.xsampler.cs)
+let cs = v(xcore.xsampler.cs)
 linearize out valid busy en wake_req rdr vrdrl vddl isupply cs
 wrdata column_ic0.dat out valid busy en wake_req rdr vrdrl vddl isupply cs
 
@@ -40,7 +40,7 @@ alterparam ichigh=1
 reset
 tran 5n 34u
 let isupply = -(i(vdd) + i(vrdrh) + i(vrdrl) + i(vrst)) - i(vph)
-let cs = v(xcol.xcore.xsampler.cs)
+let cs = v(xcore.xsampler.cs)
 linearize out valid busy en wake_req rdr vrdrl vddl isupply cs
 wrdata column_icvdd.dat out valid busy en wake_req rdr vrdrl vddl isupply cs
 
@@ -50,7 +50,7 @@ alterparam dark=1
 reset
 tran 5n 34u
 let isupply = -(i(vdd) + i(vrdrh) + i(vrdrl) + i(vrst)) - i(vph)
-let cs = v(xcol.xcore.xsampler.cs)
+let cs = v(xcore.xsampler.cs)
 linearize out valid busy en wake_req rdr vrdrl vddl isupply cs
 wrdata column_dark.dat out valid busy en wake_req rdr vrdrl vddl isupply cs
 .endc

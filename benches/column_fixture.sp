@@ -1,5 +1,5 @@
 * Column fixture shared by the column, wake and mc benches: supplies, clock, reset, request,
-* the co-simulated sequencer, the column, its output load and the photodiode capacitances.
+* the co-simulated sequencer, the column, a sampling load on out and the photodiode capacitances.
 * The including deck adds the photocurrents, from pdN to phgnd.
 .include ../cells/pixel.sp
 .include ../cells/column_sink.sp
@@ -28,11 +28,9 @@ Rrst_n rst_src rst_n 100
 Vwake wake_src 0 PWL(0 0 {twake} 0 {twake+2n} {vddl} {twake+1u} {vddl} {twake+1u+2n} 0)
 Rwake wake_src wake_req 100
 
-* sequencer and column
+* sequencer; the column itself is included above
 Xseq clk rst_n wake_req en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rdr s1 s2 rs rr rz cl valid busy vddl 0 sequencer_io
-Xcol vdd 0 vddl vrst vrdrh vrdrl out en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ rdr s1 s2 rs rr rz cl pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 column
-Cout out 0 50f
+Cout out 0 0.5p
 
 * photodiode junctions; the photocurrents return through Vph so that they can be taken out of the supply current
 Cpd0 pd0 0 35f

@@ -89,7 +89,7 @@ foreach run 1 2
   let reading = (cycle ge 20) and (period_count lt rows)
   let finishing = (cycle ge 20) and (period_count ge 1) and (period_count le rows)
   * en and busy fall one cycle after the last valid sample
-  let awake = (cycle ge 0) and ((period_count lt rows) or ((period_count eq rows) and (step lt 9)))
+  let awake = (cycle ge 0) and ((period_count lt rows) or ((period_count eq rows) and (step lt 7)))
   let expect_en = awake
   let expect_busy = awake
   let expect_s1 = settle or (reading and (step ge 4) and (step lt 7))
@@ -98,8 +98,8 @@ foreach run 1 2
   let expect_rdr = reading and (step ge 8) and (step lt 13)
   let expect_cl = settle or (reading and (step ge 8) and (step lt 14))
   let expect_rs = reading and (step ge 10) and (step lt 15)
-  let expect_rr = (reading and (step ge 16)) or (finishing and (step lt 8))
-  let expect_valid = finishing and (step ge 3) and (step lt 8)
+  let expect_rr = (reading and (step ge 16)) or (finishing and awake and (step lt 8))
+  let expect_valid = finishing and (step ge 3) and (step lt 6)
   let row = 0
   foreach output sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
     let expect_$output = reading and (period_count eq row) and (step lt 13)

@@ -24,24 +24,24 @@ Iph15 pd15 phgnd {iph}
 .control
 set wr_vecnames
 set wr_singlescale
-save out valid rdr vrdrl vddl xcol.xcore.xsampler.cs
+save out valid rdr vrdrl vddl xcore.xsampler.cs
 
 tran 5n 32.4u
-let cs = v(xcol.xcore.xsampler.cs)
+let cs = v(xcore.xsampler.cs)
 linearize out valid rdr vrdrl vddl cs
 wrdata mc_1p.dat out valid rdr vrdrl vddl cs
 
 alterparam iph=1n
 reset
 tran 5n 32.4u
-let cs = v(xcol.xcore.xsampler.cs)
+let cs = v(xcore.xsampler.cs)
 linearize out valid rdr vrdrl vddl cs
 wrdata mc_1n.dat out valid rdr vrdrl vddl cs
 
 alterparam iph=1u
 reset
 tran 5n 32.4u
-let cs = v(xcol.xcore.xsampler.cs)
+let cs = v(xcore.xsampler.cs)
 linearize out valid rdr vrdrl vddl cs
 wrdata mc_1u.dat out valid rdr vrdrl vddl cs
 .endc

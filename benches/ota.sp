@@ -1,55 +1,94 @@
-* ota loop gain as a unity-gain buffer into the closed clamp
+* ota loop gain as unity-gain buffers: the OTA into the closed clamp, the out driver into its load
 .include ../cells/ota.sp
 .include ../cells/clamp.sp
-.param vdd=5 vddl=1.8
+.include ../cells/bias.sp
+.param vdd=5 vddl=1.8 upper=0 cload=0.5p
 
-* supplies and bias
+* supplies, bias and enables
 Vdd vdd 0 {vdd}
 Vrdrl vrdrl 0 2.2
-Ibias ibias 0 2u
-Ven en 0 {vdd}
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+Ven_b en_b_source 0 0
+Ren_b en_b_source en_b 1k
+Xbias en en_b iref_sink iref_ota iref_driver vdd 0 bias
+Vsink iref_sink 0 1.0
 
-* clamp closed, the heaviest load on the OTA
+* The beta multiplier has a second operating point at zero current, which the start-up latch
+* leaves in a transient but not in an operating point, so the operating point starts near the
+* working one.
+.nodeset v(xbias.vn)=0.6 v(xbias.vp)=3.9
+
+* Each loop is broken at its inverting input. The inductor closes it for the operating point
+* and opens it for AC, where the capacitor injects the test signal, so the loop gain is
+* -v(out_LOOP)/v(inn_LOOP).
+
+* OTA into the closed clamp, input at the low or the high end of the ota_in range
+Vinp_ota inp_ota 0 {0.8 + 1.4*upper}
+Xota inp_ota inn_ota out_ota iref_ota en vdd 0 ota
 Vcl cl 0 {vdd}
 Vcl_b cl_b 0 0
-Xota inp inn drive ibias en vdd 0 ota
-Xclamp drive out vrdrl cl cl_b vdd 0 clamp
-Cout out 0 50f
+Xclamp out_ota hold vrdrl cl cl_b vdd 0 clamp
+Lloop_ota out_ota inn_ota 1e9
+Cinject_ota inn_ota inject_ota 1
+Vinject_ota inject_ota 0 dc 0 ac 1
 
-* loop broken at inn
-* The inductor closes the loop for the operating point and opens it for AC, where the
-* capacitor injects the test signal, so the loop gain is -v(drive)/v(inn).
-Vinp inp 0 1.5
-Lloop drive inn 1e9
-Cinject inn inject 1
-Vinject inject 0 dc 0 ac 1
+* out driver into its sampling load, input at the low or the high end of the clamp range
+Vinp_driver inp_driver 0 {1.15 + 1.2*upper}
+Xdriver inp_driver inn_driver out_driver iref_driver en vdd 0 ota
+Cload out_driver 0 {cload}
+Lloop_driver out_driver inn_driver 1e9
+Cinject_driver inn_driver inject_driver 1
+Vinject_driver inject_driver 0 dc 0 ac 1
 
-.save v(drive) v(inn)
+.save v(out_ota) v(inn_ota) v(out_driver) v(inn_driver) i(Vsink)
 .control
-ac dec 50 10 1g
-let loop = -v(drive)/v(inn)
-let loop_mag = abs(loop)
-let loop_phase = 180/pi*cph(loop)
-let freq = real(frequency)
+foreach case 1 2 3 4
+  if $case eq 2
+    alterparam upper=1
+    reset
+  end
+  if $case eq 3
+    alterparam cload=1e-18
+    reset
+  end
+  if $case eq 4
+    alterparam upper=0
+    reset
+  end
+  op
+  let bias_ua = 1e6*i(Vsink)
+  if bias_ua < 1
+    echo "bias not started: $&bias_ua uA"
+  else
+    ac dec 50 10 1g
+    let freq = real(frequency)
+    foreach loop ota driver
+      let loop_mag = abs(v(out_$loop)/v(inn_$loop))
+      let loop_phase = 180/pi*cph(-v(out_$loop)/v(inn_$loop))
 
-* first fall of the loop gain through one, interpolated on a log scale
-let points = length(loop_mag)
-let i = 0
-while (i < points - 2) & (loop_mag[i+1] >= 1)
-  let i = i + 1
-end
-let step = ln(loop_mag[i])/(ln(loop_mag[i]) - ln(loop_mag[i+1]))
-let unity_hz = freq[i]*exp(step*ln(freq[i+1]/freq[i]))
-let margin = 180 + loop_phase[i] + step*(loop_phase[i+1] - loop_phase[i])
+      * first fall of the loop gain through one, interpolated on a log scale
+      let points = length(loop_mag)
+      let i = 0
+      while (i < points - 2) & (loop_mag[i+1] >= 1)
+        let i = i + 1
+      end
+      let step = ln(loop_mag[i])/(ln(loop_mag[i]) - ln(loop_mag[i+1]))
+      let unity_hz = freq[i]*exp(step*ln(freq[i+1]/freq[i]))
+      let margin = 180 + loop_phase[i] + step*(loop_phase[i+1] - loop_phase[i])
 
-* A loop whose phase rises from DC unwraps above 0 deg, so the margin is folded into -180 to 180.
-let phase_margin_deg = margin - 360*floor((margin + 180)/360)
-let gbw_mhz = unity_hz/1e6
-if (loop_mag[0] > 1) & (loop_mag[i+1] < 1)
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "gbw_mhz = $&gbw_mhz"
-else
-  echo "no unity-gain crossing found"
+      * A loop whose phase rises from DC unwraps above 0 deg, so the margin is folded into -180 to 180.
+      let phase_margin_deg = margin - 360*floor((margin + 180)/360)
+      let gbw_mhz = unity_hz/1e6
+      if (loop_mag[0] > 1) & (loop_mag[i+1] < 1)
+        echo "case $case, $loop:"
+        echo "phase_margin_deg = $&phase_margin_deg"
+        echo "gbw_mhz = $&gbw_mhz"
+      else
+        echo "case $case, $loop: no unity-gain crossing found"
+      end
+    end
+  end
 end
 .endc
 .end

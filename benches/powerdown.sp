@@ -28,9 +28,7 @@ Vwake wake_src 0 0
 Rwake wake_src wake_req 100
 
 Xseq clk rst_n wake_req en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rdr s1 s2 rs rr rz cl valid busy vddl 0 sequencer_gates
-Xcol vdd 0 vddl vrst vrdrh vrdrl out en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ rdr s1 s2 rs rr rz cl pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 column
-Cout out 0 50f
+Cout out 0 0.5p
 Cvalid valid 0 20f
 Cbusy busy 0 20f
 

@@ -1,6 +1,6 @@
 """Figures of the column benches, read from the waveform tables that their decks write.
 
-Run as a bench's post script: python3 benches/readout.py column|wake|mc [folder]
+Run as a bench's post script: python3 benches/readout.py column|wake|mc|swing [folder]
 The folder defaults to $SIGNOFF_DIR. Any missing table, column or edge is an error.
 """
 
@@ -78,6 +78,15 @@ def value_at(time, values, at):
     return values[low] + share * (values[high] - values[low])
 
 
+def span_between(time, values, start, stop):
+    """Largest minus smallest value of the waveform from start to stop, ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ReadoutError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = [v for t, v in zip(time, values) if start < t < stop]
+    inside += [value_at(time, values, start), value_at(time, values, stop)]
+    return max(inside) - min(inside)
+
+
 def mean_between(time, values, start, stop):
     """Time average of the waveform from start to stop, by the trapezoid rule."""
     if not time[0] <= start < stop <= time[-1]:
@@ -93,10 +102,12 @@ def mean_between(time, values, start, stop):
 
 ROWS = 16
 SETTLE = 20e-9
+HOLD = 10e-9
 
 
 def samples(table, logic_high):
-    """One entry per valid window: its edges and the corrected level vrdrl - out at both ends."""
+    """One entry per valid window: its edges, the corrected level vrdrl - out just before valid falls,
+    and how far out moves from SETTLE after valid rises to HOLD after it falls."""
     time = column(table, "time")
     valid, out, vrdrl = column(table, "valid"), column(table, "out"), column(table, "vrdrl")
     rises = crossings(time, valid, logic_high / 2, True)
@@ -108,11 +119,11 @@ def samples(table, logic_high):
             raise ReadoutError(f"valid rises at {rise:.4g} s and never falls")
         if fall - rise < 3 * SETTLE:
             raise ReadoutError(f"valid window at {rise:.4g} s lasts only {fall - rise:.3g} s")
-        early, late = rise + SETTLE, fall - SETTLE
+        late = fall - SETTLE
         found.append({
             "rise": rise, "fall": fall,
-            "early": value_at(time, vrdrl, early) - value_at(time, out, early),
             "corrected": value_at(time, vrdrl, late) - value_at(time, out, late),
+            "droop": span_between(time, out, rise + SETTLE, fall + HOLD),
         })
     return found
 
@@ -121,6 +132,18 @@ def held_signals(table, logic_high):
     """The signal sample held on Cs of each row, read just before that row's rdr strobe rises."""
     time, rdr, held = column(table, "time"), column(table, "rdr"), column(table, "cs")
     return [value_at(time, held, at - 10e-9) for at in crossings(time, rdr, logic_high / 2, True)]
+
+
+def sample_levels(table, logic_high, node):
+    """A node's level at each row's signal and reference samples: just before that row's rdr strobe
+    rises (s1 has opened) and just before it falls (s2 has opened). Returns [(signal, reference)]."""
+    time, rdr, values = column(table, "time"), column(table, "rdr"), column(table, node)
+    rises = crossings(time, rdr, logic_high / 2, True)
+    falls = crossings(time, rdr, logic_high / 2, False)
+    if len(rises) != len(falls) or any(fall <= rise for rise, fall in zip(rises, falls)):
+        raise ReadoutError(f"rdr rises {len(rises)} and falls {len(falls)} times out of order")
+    return [(value_at(time, values, rise - 10e-9), value_at(time, values, fall - 10e-9))
+            for rise, fall in zip(rises, falls)]
 
 
 def rows_in_order(corrected, asleep, least_step):
@@ -203,7 +226,7 @@ def column_bench(folder):
         figures += [("rows_in_order", rows_in_order(corrected, asleep, 2e-3)),
                     ("active_ua", 1e6 * active_current(table, high)),
                     ("sleep_ua", 1e6 * quiet),
-                    ("valid_droop_mv", 1000 * max(abs(row["early"] - row["corrected"]) for row in rows))]
+                    ("valid_droop_mv", 1000 * max(row["droop"] for row in rows))]
 
     # row 0 dark against row 0 at 1 pA, both started with the capacitors at 0 V
     by_name = {path.name: table for path, table in runs}
@@ -217,7 +240,7 @@ def column_bench(folder):
 
 def wake_bench(folder):
     figures = []
-    for path, table in tables(folder, "wake_ic*.dat"):
+    for path, table in tables(folder, "wake_*.dat"):
         high = logic_level(table)
         rows = samples(table, high)
         if len(rows) != ROWS:
@@ -231,6 +254,40 @@ def wake_bench(folder):
         figures += [("first_valid_us", 1e6 * (first["rise"] - wake[0])),
                     ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:]))),
                     ("row0_error_mv", 1000 * abs(rows[0]["corrected"] - last))]
+    return figures
+
+
+def swing_bench(folder):
+    """Two rows, 1 pA then 1 uA, read with out unloaded and with a sampling load switched on at valid's
+    rise after it was precharged low or high. The swing comes from the unloaded run, the load error is
+    the worst difference of the corrected level, read just before valid falls, between a loaded run and
+    the unloaded one. The load's own switch kicks out as it opens, which is the consumer's affair.
+    The levels of each row's sense node and of the column line at its two samples, and out in its
+    valid window, come from the unloaded run too."""
+    read = {}
+    for name in ("unloaded", "low", "high"):
+        table = read_table(folder / f"swing_{name}.dat")
+        read[name] = samples(table, logic_level(table))
+        if len(read[name]) != 2:
+            raise ReadoutError(f"swing_{name}.dat: {len(read[name])} valid windows, not 2")
+    unloaded = read["unloaded"]
+    error = max(abs(loaded["corrected"] - plain["corrected"])
+                for name in ("low", "high") for loaded, plain in zip(read[name], unloaded))
+    figures = [("corrected_swing_mv", 1000 * (unloaded[0]["corrected"] - unloaded[1]["corrected"])),
+               ("load_error_mv", 1000 * error)]
+
+    table = read_table(folder / "swing_unloaded.dat")
+    high = logic_level(table)
+    column_levels = sample_levels(table, high, "col")
+    if len(column_levels) != 2:
+        raise ReadoutError(f"swing_unloaded.dat: {len(column_levels)} rdr strobes, not 2")
+    vrdrl = column(table, "vrdrl")[-1]
+    for row, label in enumerate(("1p", "1u")):
+        sense = sample_levels(table, high, f"pd{row}")[row]
+        figures += [(f"sn_signal_{label}_v", sense[0]), (f"sn_reference_{label}_v", sense[1]),
+                    (f"col_signal_{label}_v", column_levels[row][0]),
+                    (f"col_reference_{label}_v", column_levels[row][1]),
+                    (f"out_{label}_v", vrdrl - unloaded[row]["corrected"])]
     return figures
 
 
@@ -248,7 +305,7 @@ def mc_bench(folder):
     return list(fpn(held, corrected).items())
 
 
-BENCHES = {"column": column_bench, "wake": wake_bench, "mc": mc_bench}
+BENCHES = {"column": column_bench, "wake": wake_bench, "mc": mc_bench, "swing": swing_bench}
 
 
 def main(argv):

@@ -1,4 +1,4 @@
-* burstpixelcolumn swing bench: rows at 1 pA and 1 uA through the readout chain with bench strobes
+* burstpixelcolumn swing bench: rows at 1 pA and 1 uA through the readout, and out with a sampling load
 .include ../cells/pixel.sp
 .include ../cells/column_sink.sp
 .include ../cells/sampler.sp
@@ -8,7 +8,8 @@
 .include ../cells/level_shifter.sp
 .include ../cells/rdr_driver.sp
 .include ../cells/core.sp
-.param vdd=5 vddl=1.8 vrst=4.5 vrdrl=2.2
+.include sequencer_io.sp
+.param vdd=5 vddl=1.8 vrst=4.5 vrdrl=2.2 twake=0.4u cload=1e-18 precharge_high=0
 
 * supplies and fixed levels
 Vdd vdd 0 {vdd}
@@ -16,29 +17,20 @@ Vddl vddl 0 {vddl}
 Vrst vrst 0 {vrst}
 Vrdrh vrdrh 0 {vdd}
 Vrdrl vrdrl 0 {vrdrl}
+Vpre vpre 0 {precharge_high*vdd}
 
-* Strobes follow the row table at 10 MHz: en at 0.2 us, 20 cycles of settling with s1, s2 and rz
-* closed, row 0 from 2.2 us, row 1 from 4.0 us. Each comes through a gate-like source resistance.
-Ven en_src 0 PWL(0 0 0.2u 0 0.202u {vddl} 6.7u {vddl} 6.702u 0)
-Ren en_src en 2k
-Vsel0 sel0_src 0 PWL(0 0 2.2u 0 2.202u {vddl} 3.5u {vddl} 3.502u 0)
-Rsel0 sel0_src sel0 2k
-Vsel1 sel1_src 0 PWL(0 0 4.0u 0 4.002u {vddl} 5.3u {vddl} 5.302u 0)
-Rsel1 sel1_src sel1 2k
-Vs1 s1_src 0 PWL(0 0 0.2u 0 0.202u {vddl} 2.2u {vddl} 2.202u 0 2.6u 0 2.602u {vddl} 2.9u {vddl} 2.902u 0 4.4u 0 4.402u {vddl} 4.7u {vddl} 4.702u 0)
-Rs1 s1_src s1 2k
-Vs2 s2_src 0 PWL(0 0 0.2u 0 0.202u {vddl} 2.2u {vddl} 2.202u 0 3.2u 0 3.202u {vddl} 3.4u {vddl} 3.402u 0 5.0u 0 5.002u {vddl} 5.2u {vddl} 5.202u 0)
-Rs2 s2_src s2 2k
-Vrz rz_src 0 PWL(0 0 0.2u 0 0.202u {vddl} 2.2u {vddl} 2.202u 0 3.0u 0 3.002u {vddl} 3.1u {vddl} 3.102u 0 4.8u 0 4.802u {vddl} 4.9u {vddl} 4.902u 0)
-Rrz rz_src rz 2k
-Vrdr rdr_src 0 PWL(0 0 3.0u 0 3.002u {vddl} 3.5u {vddl} 3.502u 0 4.8u 0 4.802u {vddl} 5.3u {vddl} 5.302u 0)
-Rrdr rdr_src rdr 2k
-Vcl cl_src 0 PWL(0 0 3.0u 0 3.002u {vddl} 3.6u {vddl} 3.602u 0 4.8u 0 4.802u {vddl} 5.4u {vddl} 5.402u 0)
-Rcl cl_src cl 2k
-Vrs rs_src 0 PWL(0 0 3.2u 0 3.202u {vddl} 3.7u {vddl} 3.702u 0 5.0u 0 5.002u {vddl} 5.5u {vddl} 5.502u 0)
-Rrs rs_src rs 2k
-Vrr rr_src 0 PWL(0 0 3.8u 0 3.802u {vddl} 4.8u {vddl} 4.802u 0 5.6u 0 5.602u {vddl} 6.6u {vddl} 6.602u 0)
-Rrr rr_src rr 2k
+* clock, reset and request, each through a source resistance
+Vclk clk_src 0 PULSE(0 {vddl} 50n 2n 2n 48n 100n)
+Rclk clk_src clk 100
+Vrst_n rst_src 0 PWL(0 0 300n 0 302n {vddl})
+Rrst_n rst_src rst_n 100
+Vwake wake_src 0 PWL(0 0 {twake} 0 {twake+2n} {vddl} {twake+1u} {vddl} {twake+1u+2n} 0)
+Rwake wake_src wake_req 100
+
+* The sequencer runs the whole burst, but only rows 0 and 1 have pixels, and the run ends once
+* row 1's valid window has closed.
+Xseq clk rst_n wake_req en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rdr s1 s2 rs rr rz cl valid busy vddl 0 sequencer_io
 
 * shifters, RDR drivers, bias and sink as in the column
 Xls_en en en_h en_hb vddl vdd 0 level_shifter
@@ -53,11 +45,11 @@ Xls_sel0 sel0 sel_h0 sel_hb0 vddl vdd 0 level_shifter
 Xls_sel1 sel1 sel_h1 sel_hb1 vddl vdd 0 level_shifter
 Xrdr0 sel_h0 rdr_h line0 vrdrh vrdrl 0 rdr_driver
 Xrdr1 sel_h1 rdr_h line1 vrdrh vrdrl 0 rdr_driver
-Xbias en_h en_hb iref_sink iref_ota vdd 0 bias
+Xbias en_h en_hb iref_sink iref_ota iref_driver vdd 0 bias
 Xsink col iref_sink en_h 0 column_sink
 
 * row 0 in the core at 1 pA, row 1 at 1 uA, and the column line of sixteen pixels
-Xcore vdd 0 vrst vrdrl line0 sel_h0 pd0 col iref_ota en_h out
+Xcore vdd 0 vrst vrdrl line0 sel_h0 pd0 col iref_ota iref_driver en_h out
 + s1_h s1_hb s2_h s2_hb rs_h rs_hb rr_h rr_hb rz_h rz_hb cl_h cl_hb core
 Xpixel1 vdd 0 vrst line1 sel_h1 pd1 col pixel
 Iph0 pd0 0 1p
@@ -65,15 +57,40 @@ Cpd0 pd0 0 35f
 Iph1 pd1 0 1u
 Cpd1 pd1 0 35f
 Cw_col col 0 30f
-Cout out 0 50f
+
+* sampling load
+* A consumer's sampling capacitor, switched onto out while valid is high and precharged to vpre
+* while cl is high, which is never at the same time.
+Xls_valid valid valid_h valid_hb vddl vdd 0 level_shifter
+XMsample_n out valid_h sample 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMsample_p out valid_hb sample vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMpre_n vpre cl_h sample 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMpre_p vpre cl_hb sample vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Cload sample 0 {cload}
+Cw_out out 0 20f
 
 .control
-save out vrdrl
-tran 5n 6.8u
-* corrected level vrdrl - out near the end of each valid window
-meas tran out_1p find v(out) at=4.75u
-meas tran out_1u find v(out) at=6.55u
-let corrected_swing_mv = 1000 * (out_1u - out_1p)
-print corrected_swing_mv
+set wr_vecnames
+set wr_singlescale
+save out valid vrdrl vddl rdr col pd0 pd1
+
+* out unloaded
+tran 5n 7u
+linearize out valid vrdrl vddl rdr col pd0 pd1
+wrdata swing_unloaded.dat out valid vrdrl vddl rdr col pd0 pd1
+
+* 0.5 pF precharged to 0 V
+alterparam cload=0.5p
+reset
+tran 5n 7u
+linearize out valid vrdrl vddl
+wrdata swing_low.dat out valid vrdrl vddl
+
+* 0.5 pF precharged to vdd
+alterparam precharge_high=1
+reset
+tran 5n 7u
+linearize out valid vrdrl vddl
+wrdata swing_high.dat out valid vrdrl vddl
 .endc
 .end

@@ -2,8 +2,8 @@
 .subckt clamp drive out vcl cl cl_b vdd vss
 
 * coupling capacitor
-* 24 x 24 um so that k stays above 0.95 with 50 fF on out at the low-capacitance corner
-* (1.03 pF there). Bottom plate on drive, where the OTA absorbs its parasitic.
+* 24 x 24 um, so that k stays near 0.98 against the out driver's input and the wiring at the
+* low-capacitance corner. Bottom plate on drive, where the OTA absorbs its parasitic.
 XCc out drive sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * reference switch

@@ -6,6 +6,4 @@ XM1 rdr vrst pd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.5
 XM2 vdd pd src vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * select near minimum
 XM3 src sel col vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* follower source and sense-node wiring inside the 15 um pitch
-Cw_src src vss 1f
 .ends pixel

@@ -6,9 +6,6 @@
 XCs cs vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * same as Cs so that the two samples see the same injection
 XCr cr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* wire load estimates
-Cw_cs cs vss 3f
-Cw_cr cr vss 3f
 
 * signal sample
 * kept off ota_in, so sized for a fast track of col

@@ -29,10 +29,12 @@ module sequencer (
   // sel[row] rises at cycle 0 of its period. rr, valid and the burst's end
   // count in the following period. rr stays closed through the valid window
   // and opens with the next row's cl and rz, because a floating ota_in would
-  // take the switch's charge injection into out.
+  // take the switch's charge injection into out. valid falls two cycles
+  // before that, on an edge on which no other strobe switches, so a consumer
+  // that samples on valid's fall sees a settled out.
   localparam int unsigned S1On = 4, S1Off = 7, RdrOn = 8, RzOff = 9;
   localparam int unsigned S2On = 10, S2Off = 12, RdrOff = 13, ClOff = 14, RsOff = 15;
-  localparam int unsigned RrOn = 16, RrOff = 8, ValidOn = 3, ValidOff = 8;
+  localparam int unsigned RrOn = 16, RrOff = 8, ValidOn = 3, ValidOff = 6;
 
   // The extra period ends one cycle after valid falls, so out is still driven
   // while the last sample is read.

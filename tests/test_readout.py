@@ -19,12 +19,17 @@ def write(folder, name, columns):
     return path
 
 
-def burst(levels, vddl=1.8, vrdrl=2.2, held=None, period=1.8e-6, asleep=True, wake_at=0.2e-6):
+def burst(levels, vddl=1.8, vrdrl=2.2, held=None, period=1.8e-6, asleep=True, wake_at=0.2e-6, kick=(1.0, 0.0),
+          nodes=None):
     """A made-up burst: valid is high from 0.6 to 1.1 us of each row period, during which out sits at
-    vrdrl - level; rdr rises at 0.3 us of each period, when cs holds the row's signal sample."""
+    vrdrl - level; rdr is high from 0.3 to 0.8 us of each period, and cs holds the row's signal sample
+    when it rises. kick moves out by kick[1] volts from kick[0] seconds into each row period. nodes
+    maps a node name to each row's (signal, reference) levels, the second from 0.5 us of the period."""
+    nodes = nodes or {}
     start, count = 0.5e-6, len(levels)
     end = start + count * period + 1.0e-6
     table = {key: [] for key in ("time", "valid", "out", "vrdrl", "vddl", "rdr", "cs", "busy", "en", "isupply", "wake_req")}
+    table.update({name: [] for name in nodes})
     for k in range(int(end / STEP) + 1):
         t = k * STEP
         row, phase = divmod(t - start, period) if t >= start else (-1, 0.0)
@@ -32,7 +37,8 @@ def burst(levels, vddl=1.8, vrdrl=2.2, held=None, period=1.8e-6, asleep=True, wa
         inside = 0 <= row < count
         table["time"].append(t)
         table["valid"].append(vddl if inside and 0.6e-6 <= phase < 1.1e-6 else 0.0)
-        table["out"].append(vrdrl - levels[row] if inside and phase >= 0.55e-6 else vrdrl)
+        moved = kick[1] if inside and phase >= kick[0] else 0.0
+        table["out"].append((vrdrl - levels[row] if inside and phase >= 0.55e-6 else vrdrl) + moved)
         table["vrdrl"].append(vrdrl)
         table["vddl"].append(vddl)
         table["rdr"].append(vddl if inside and 0.3e-6 <= phase < 0.8e-6 else 0.0)
@@ -42,6 +48,8 @@ def burst(levels, vddl=1.8, vrdrl=2.2, held=None, period=1.8e-6, asleep=True, wa
         table["en"].append(vddl if on else 0.0)
         table["isupply"].append(40e-6 if on else 1e-9)
         table["wake_req"].append(vddl if wake_at <= t < wake_at + 0.5e-6 else 0.0)
+        for name, pairs in nodes.items():
+            table[name].append(pairs[row][phase >= 0.5e-6] if inside else 0.0)
     return table
 
 
@@ -101,6 +109,20 @@ class Rows(unittest.TestCase):
         self.assertEqual(len(rows), 16)
         self.assertAlmostEqual(rows[0]["corrected"], 0.80, places=6)
         self.assertAlmostEqual(rows[15]["corrected"], 0.425, places=6)
+
+    def test_droop_sees_a_step_just_after_valid_falls(self):
+        # valid falls at 1.1 us of the period; the window ends 10 ns later
+        rows = readout.samples(burst(self.LEVELS, kick=(1.105e-6, 0.003)), 1.8)
+        self.assertAlmostEqual(rows[3]["droop"], 0.003, places=6)
+        self.assertAlmostEqual(rows[3]["corrected"], self.LEVELS[3], places=6)
+        rows = readout.samples(burst(self.LEVELS, kick=(1.12e-6, 0.003)), 1.8)
+        self.assertAlmostEqual(rows[3]["droop"], 0.0, places=6)
+
+    def test_droop_ignores_the_first_settling(self):
+        rows = readout.samples(burst(self.LEVELS, kick=(0.61e-6, -0.002)), 1.8)
+        self.assertAlmostEqual(rows[0]["droop"], 0.0, places=6)
+        rows = readout.samples(burst(self.LEVELS, kick=(0.7e-6, -0.002)), 1.8)
+        self.assertAlmostEqual(rows[0]["droop"], 0.002, places=6)
 
     def test_sixteen_rows_in_order(self):
         self.assertEqual(readout.rows_in_order(self.LEVELS, True, 2e-3), 16)
@@ -162,6 +184,59 @@ class Rows(unittest.TestCase):
         self.assertAlmostEqual(figures["first_valid_us"], 2.7, delta=0.01)
         self.assertAlmostEqual(figures["row_us"], 1.8, delta=0.01)
         self.assertAlmostEqual(figures["row0_error_mv"], 10, delta=0.01)
+
+    SWING_NODES = {"col": [(1.6, 0.9), (1.3, 0.85)], "pd0": [(3.3, 2.2), (3.0, 2.1)],
+                   "pd1": [(3.1, 2.0), (2.7, 2.15)]}
+
+    def test_swing_bench_from_files(self):
+        levels = [0.45, 0.05]
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "swing_unloaded.dat", burst(levels, nodes=self.SWING_NODES))
+            write(folder, "swing_low.dat", burst(levels, kick=(1.0e-6, -0.0004)))
+            write(folder, "swing_high.dat", burst(levels, kick=(1.0e-6, 0.0015)))
+            figures = dict(readout.swing_bench(Path(folder)))
+            self.assertAlmostEqual(figures["corrected_swing_mv"], 400, delta=0.01)
+            self.assertAlmostEqual(figures["load_error_mv"], 1.5, delta=0.01)
+            # the same errors in the other order
+            write(folder, "swing_low.dat", burst(levels, kick=(1.0e-6, 0.0015)))
+            write(folder, "swing_high.dat", burst(levels, kick=(1.0e-6, -0.0004)))
+            figures = dict(readout.swing_bench(Path(folder)))
+            self.assertAlmostEqual(figures["load_error_mv"], 1.5, delta=0.01)
+            # a kick after the read point is the load switch opening, and is not counted
+            write(folder, "swing_low.dat", burst(levels, kick=(1.095e-6, 0.0015)))
+            write(folder, "swing_high.dat", burst(levels, kick=(1.095e-6, 0.0015)))
+            figures = dict(readout.swing_bench(Path(folder)))
+            self.assertAlmostEqual(figures["load_error_mv"], 0.0, delta=0.01)
+
+    def test_swing_bench_levels(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "swing_unloaded.dat", burst([0.45, 0.05], nodes=self.SWING_NODES))
+            write(folder, "swing_low.dat", burst([0.45, 0.05]))
+            write(folder, "swing_high.dat", burst([0.45, 0.05]))
+            figures = dict(readout.swing_bench(Path(folder)))
+        want = {"sn_signal_1p_v": 3.3, "sn_reference_1p_v": 2.2, "sn_signal_1u_v": 2.7, "sn_reference_1u_v": 2.15,
+                "col_signal_1p_v": 1.6, "col_reference_1p_v": 0.9, "col_signal_1u_v": 1.3,
+                "col_reference_1u_v": 0.85, "out_1p_v": 1.75, "out_1u_v": 2.15}
+        for name, value in want.items():
+            self.assertAlmostEqual(figures[name], value, places=6, msg=name)
+
+    def test_sample_levels_need_whole_strobes(self):
+        table = {"time": [0, 1e-6, 2e-6, 3e-6], "rdr": [0, 0, 1.8, 1.8], "col": [1, 1, 1, 1]}
+        with self.assertRaises(readout.ReadoutError):
+            readout.sample_levels(table, 1.8, "col")
+        table["rdr"] = [1.8, 0, 0, 1.8]
+        with self.assertRaises(readout.ReadoutError):
+            readout.sample_levels(table, 1.8, "col")
+
+    def test_swing_bench_needs_every_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "swing_unloaded.dat", burst([0.45, 0.05], nodes=self.SWING_NODES))
+            write(folder, "swing_low.dat", burst([0.45, 0.05]))
+            with self.assertRaises(readout.ReadoutError):
+                readout.swing_bench(Path(folder))
+            write(folder, "swing_high.dat", burst([0.45, 0.05, 0.02]))
+            with self.assertRaises(readout.ReadoutError):
+                readout.swing_bench(Path(folder))
 
     def test_empty_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:
