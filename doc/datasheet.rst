@@ -6,12 +6,15 @@ sampling. Each pixel's reset gate sits at vrst, so its sense node settles where 
 M1 carries the photocurrent, about 60 mV lower for each decade at room temperature. A burst reads
 the source follower twice, once at that level (vs) and once while the pixel's reset drain is pulled
 to vrdrl, which clamps the sense node near vrdrl (vr). The difference vs - vr no longer holds the
-offsets of the follower, the select switch or the column, and it is presented on ``out`` as
-vrdrl - out = k (vs - vr).
+offsets of the follower, the select switch or the column. A clamp turns it into a level against
+vrdrl, and a unity-gain driver presents it on ``out`` as vrdrl - out = k (vs - vr).
 
-All figures below are from the schematic, with estimated wire loads, at the corners of the
-specification: tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V, 1.62 V, -20 C, resistors and
-capacitors high) and ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and capacitors low).
+The core (one pixel, the sampler, the OTA, the clamp and the out driver) is drawn, and the column
+uses the drawn pixel for all sixteen rows. Unless a figure says otherwise it comes from the
+extracted core and pixels, with the column sink, the bias, the level shifters and the RDR drivers
+as schematics, at the corners of the specification: tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V,
+1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and
+capacitors low).
 
 Pins
 ----
@@ -45,7 +48,10 @@ Pins
      - 10 MHz clock, asynchronous reset (low), burst request
    * - out
      - 1.2 to 2.2 V
-     - corrected sample, read as vrdrl - out while valid is high, load at most 50 fF
+     - corrected sample, read as vrdrl - out while valid is high. Driven by the out driver during a
+       burst, which settles a sampling load of 0.5 pF switched on at valid's rise from either rail
+       to within 1 mV before valid falls. High impedance in sleep, where it keeps whatever its load
+       holds.
    * - valid, busy
      - vddl
      - out is valid, a burst is running
@@ -61,7 +67,7 @@ A burst starts on a rising edge of wake_req, which is synchronised in two flip-f
 must stay high until busy rises, and it must be seen low again before another burst can start, so a
 request held high gives one burst and no more. en and busy rise two clock cycles after the edge is
 caught. For 20 cycles the bias and the OTA settle while s1, s2, rz and cl are closed with no row
-selected, so Cs, Cr, the OTA input and the clamp output start every burst from known levels. Rows 0
+selected, so Cs, Cr, the OTA input and the clamp node start every burst from known levels. Rows 0
 to 15 follow, 18 cycles each, and one more period completes row 15. en and busy fall one cycle
 after the last valid window closes, and every output of the sequencer is then 0.
 
@@ -75,7 +81,8 @@ after the last valid window closes, and every output of the sequencer is then 0.
    * - 4 to 7
      - s1 high, Cs tracks the signal level
    * - 8
-     - rdr high (row i's RDR line to vrdrl), cl high (out to vrdrl), rz high (ota_in to vrdrl)
+     - rdr high (row i's RDR line to vrdrl), cl high (clamp node to vrdrl), rz high (ota_in to
+       vrdrl)
    * - 9
      - rz low
    * - 10
@@ -85,19 +92,23 @@ after the last valid window closes, and every output of the sequencer is then 0.
    * - 13
      - rdr low, sel[i] low
    * - 14
-     - cl low, out holds vrdrl with the OTA at vs
+     - cl low, the clamp node holds vrdrl with the OTA at vs
    * - 15
      - rs low
    * - 16
-     - rr high, out moves by k (vr - vs)
+     - rr high, the clamp node and out move by k (vr - vs)
    * - 21 (cycle 3 of the next period)
      - valid high
+   * - 24 (cycle 6 of the next period)
+     - valid low
    * - 26 (cycle 8 of the next period)
-     - valid low, rr low, and the next row's cl and rz high
+     - rr low, and the next row's cl and rz high
 
-rr stays closed while valid is high, so out is driven from Cr through the OTA for the whole window
-and carries no charge injection from an opening switch. The first valid sample comes 43 cycles
-after the clock edge that catches the request, and each further one 18 cycles later.
+valid is high for three cycles (300 ns). rr stays closed until two cycles after valid falls, so out
+is driven from Cr through both amplifiers for the whole window, and valid falls on an edge on which
+no other strobe switches. A consumer can therefore sample out anywhere in the window or on valid's
+falling edge. The first valid sample comes 43 cycles after the clock edge that catches the request,
+and each further one 18 cycles later.
 
 Characteristics
 ---------------

@@ -128,3 +128,83 @@ patched so that it keeps its context and reports every output once at the start 
 first report writes the event memory. tests/test_cosim_memory.py runs the cosim_walk deck with
 every byte that realloc adds filled with ONE. With the shim as ngspice installs it, this gives 1894
 wrong bits and no burst. With the patched copy it gives 0 wrong bits and one burst.
+
+Load error read at the consumer's own switch
+--------------------------------------------
+
+The first swing run with a switched sampling load (``signoff sim signoff/burstpixelcolumn.toml
+swing --corner tt``) printed ``load_error_mv = 16.6``. The waveforms showed out settled within
+0.02 mV of the unloaded run 150 ns after valid rose, and the difference came from the instant of the
+reading. It was taken at valid's falling crossing, where the bench's own sampling switch opens and
+kicks out by its channel charge, loaded or not. A consumer holds what its capacitor had just before
+its switch opened, so the figure is now read 20 ns before valid falls, like the corrected level.
+The same run then gave 0.015 mV.
+
+Probes into the drawn core
+--------------------------
+
+The first column and wake runs on extraction stopped at ngspice's ``.ic`` line. The decks named
+``xcol.xcore.xsampler.cs``, and the core's extraction is flat, so the node is
+``xcol.xcore.xsampler_cs``. signoff renames such references only where the listed cell is
+instantiated at the top level of the deck, and the core sat inside the ``column`` subcircuit. The
+column netlist (cells/column.sp) is now included at the top level of the testbenches instead of
+being a subcircuit, and the decks name ``xcore.xsampler.cs``, which signoff renames for the
+extraction.
+
+Core supplies shorted in LVS
+----------------------------
+
+The first LVS of the core reported vdd and vss shorted. The met3 line that brings vss under the
+pixel crossed the top of the vdd track in the left channel. vss now runs above the end of the vdd
+track.
+
+Layout rules met while drawing
+------------------------------
+
+A few kit rules decided the drawing. Implant boxes of neighbouring devices less than 0.63 um apart
+fail the nsdm and psdm spacing rules, so the sampler's switch rows carry one implant box each. via2
+must stay 0.1 um clear of capm and unrelated met3 1.34 um clear of it, so every MIM bottom plate is
+contacted beyond its capacitor. A source or drain li strip ends 0.06 um from its gate strap, so an
+li wire that leaves it past the strap must step out to keep the li spacing.
+
+The OTA's input pair, mirror and output device are drawn as fingers (two, two and eight). The
+schematic now gives the same nf, because the models treat two fingers of 1.5 um differently from one
+device of 3 um (25 mV on the tail node at tt).
+
+MIM capacitance counted twice by extraction
+-------------------------------------------
+
+Magic's SKY130 tech file keeps the MIM layers out of the plane order, so the capacitor plate does
+not shield and met4 over met3 inside capm is extracted as wiring capacitance (about 84 aF/um2) on
+top of the MIM device. Every extracted netlist therefore holds about 40 fF more on each of Cs and
+Cr (4.5 %), 47 fF across Cc and 13 fF across the OTA's Cm. The excess is alike on Cs and Cr and
+raises Cc's share of the clamp node, so it moves the swing by well under 1 % and the FPN not at all.
+It is left as extracted.
+
+Sense node couplings
+--------------------
+
+The sense node of the drawn pixel is M1's source, the follower's gate, an li run under the vrst
+line and the met1 pad where the photodiode connects. Its extracted wiring capacitance, the same in
+the pixel alone and in the core (``signoff run signoff/core.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Coupling to the sense node (fF)
+   * - vss
+     - 0.50
+   * - vrst
+     - 0.21
+   * - vdd
+     - 0.031
+   * - follower source
+     - 0.028
+   * - rdr
+     - 0.0034
+   * - sel, col and every other net of the core
+     - none
+
+Most of the coupling to vrst is the gate strap's own overlap with M1's source strip. rdr, the only
+net on this list that steps while the node holds its level, moves a 1 pA row by well under 1 mV.

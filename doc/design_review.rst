@@ -87,3 +87,72 @@ unless stated).
        before the sequencer re-arms.
      - cosim_walk bench, second run with the request held high past the end of the burst:
        one burst, 0 wrong bits, in ``make check`` at commit a6f9abf. A scratch copy of the sequencer that starts on the level instead of the edge gave two bursts and 253 wrong bits in the same bench.
+
+Review of the first build
+-------------------------
+
+The schematic column of the first build was read against the specification by one reviewer, who
+looked for faults that no row would show, and the revised plan (out driver, valid timing, drawn
+core) by a second. Each case below was found by reading. The runs in the last column are on the
+drawn core and pixel from extraction, with the other blocks as schematics, in ``make check`` at
+commit @RUN@ unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - RR1
+     - out was only the clamp capacitor's top plate, so a consumer's sampling capacitor switched
+       onto it shared charge (about 60 mV for 50 fF from 0 V). A second OTA on the core's one
+       ibias pin would have halved both amplifiers' current.
+     - serious
+     - A unity-gain out driver (the ota cell again) between the clamp node and out, with its own
+       2 uA branch in the bias cell (iref_driver) and off with en. out floats in sleep. The
+       driver's phase margin is judged by ota_phase_margin, with 0.5 pF and with no load.
+     - swing bench, three runs: no load, 0.5 pF precharged to 0 V and to vdd, switched on at
+       valid's rise. ``load_error_mv`` @LOAD@ against 1 mV. Driver phase margin @DRIVERPM@.
+       Active current @ACTIVE@ uA at tt against 80 uA.
+   * - RR2
+     - valid fell on the edge on which cl closed and rr opened, so a consumer sampling on valid's
+       fall caught out moving.
+     - serious
+     - valid falls at cycle 6 of the next row period, two cycles before cl closes, on an edge on
+       which no other strobe switches. Row time and first valid sample are unchanged.
+     - cosim_walk checks the new row table (``wrong_bits`` 0). column bench: ``valid_droop_mv``,
+       now from 20 ns after valid rises to 10 ns after it falls, @DROOP@ mV against 1 mV.
+   * - RR3
+     - Row 0 sat in the core beside nets that rows 1 to 15 lack, and rows 1 to 15 were schematics.
+       At 1 pA a coupled kick stays for about 1 ms, so one such outlier adds about 0.5 % of swing
+       to the residual FPN, and ``row0_error``, read at 1 nA, would miss it.
+     - serious
+     - Every row is the extracted pixel. The core is simulated from its flat extraction, so its
+       wiring comes from the layout. Only vrst, vss, vdd, sel, rdr and col reach the pixel, and
+       the extracted sense node of the core's pixel couples to none of the core's own nets.
+     - wake bench with a third run at 1 pA: ``row0_error_mv`` @ROW0@ mV against 2 mV.
+   * - RR4
+     - The sense node keeps any coupling between sel's rise and s1. 0.1 fF from a 5 V step moves
+       a 1 pA row by about 10 mV. It is the same in every pixel, so no FPN row sees it, but it
+       bends the transfer that the model must fit.
+     - serious
+     - The sense node runs under the vrst line, next to the vss line, with M1's drain and the rdr
+       line on the far side of M1 and sel and col at the other end of the cell.
+     - Extracted wiring capacitance onto the sense node: 0.50 fF to vss, 0.21 fF to vrst,
+       0.031 fF to vdd, 0.028 fF to the follower's source, 0.0034 fF to rdr, none to sel or col
+       (``signoff run signoff/core.toml``, netlist of the core). Design notes, "Sense node
+       couplings".
+   * - RR5
+     - The swing bench left cl open during the wait while the sequencer closes it. The OTA bench
+       judged one input level with an ideal bias. The level table in the budget gave 163 mV of
+       swing where the bench gave 402 mV.
+     - minor
+     - The swing bench now runs the co-simulated sequencer, so its strobes are the row table's.
+       The OTA bench biases both amplifiers from the bias cell and judges the OTA at 0.8 and
+       2.2 V and the driver at 1.15 and 2.35 V. The level table is regenerated from the swing
+       bench, which prints every level.
+     - ota bench: least phase margin @PM@ deg. Level table in doc/budget.rst from the swing bench
+       of the same run.

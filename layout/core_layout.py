@@ -232,6 +232,29 @@ def edge_pin(canvas, pins, name, x, y):
     pins[name] = (x, y, "met2")
 
 
+def riser(canvas, x, y_from, y_to):
+    """A met1 run from an li strap at y_from up or down to a met2 bus at y_to."""
+    via(canvas, x, y_from, "li", "met1")
+    wire(canvas, "met1", [(x, y_from), (x, y_to)], 0.17)
+    via(canvas, x, y_to, "met1", "met2")
+
+
+def vss_rail(canvas, pins, tap_left, tap_right, rail_right):
+    """Substrate tap along the bottom of a cell, its met1 rail and the vss pin at the left edge."""
+    strip = tap(canvas, "p", tap_left, 0.5, tap_right, 0.95)
+    canvas.cuts("mcon", *strip)
+    canvas.box("met1", 0.0, 0.45, rail_right, 1.0)
+    via(canvas, 0.5, 0.725, "met1", "met2")
+    canvas.box("met2", 0.0, 0.5, 1.0, 0.95)
+    edge_pin(canvas, pins, "vss", 0.1, 0.725)
+
+
+def outline(canvas, width, height):
+    """Thick-oxide marker and boundary over the whole cell."""
+    canvas.box("hvi", 0.0, 0.0, width, height)
+    canvas.box("boundary", 0.0, 0.0, width, height)
+
+
 # pixel
 
 PIXEL_PITCH = 15.0
@@ -477,10 +500,8 @@ def draw_sampler(layout):
             y = nmos_top - w if kind == "n" else pmos_bottom
             mos(canvas, kind, left, y, w, 0.5, 1, gates)
 
-        def riser(x, y_from, net):
-            via(canvas, at(x), y_from, "li", "met1")
-            wire(canvas, "met1", [(at(x), y_from), (at(x), bus[net])], 0.17)
-            via(canvas, at(x), bus[net], "met1", "met2")
+        def strobe(x, y_from, net):
+            riser(canvas, at(x), y_from, bus[net])
 
         signal, reference = ("s1", "rs") if side == 0 else ("s2", "rr")
         device("n", 20.12, 1.0, "t")
@@ -489,12 +510,12 @@ def draw_sampler(layout):
         device("p", 21.7, 0.84, "b")
         device("n", 24.08, 0.42, "t")
         device("p", 23.08, 0.42, "b")
-        riser(20.66, nmos_strap, signal)
-        riser(20.66, pmos_strap, signal + "_b")
-        riser(22.24, nmos_strap, reference)
-        riser(22.24, pmos_strap, reference + "_b")
-        riser(24.62, nmos_strap, reference + "_b")
-        riser(23.62, pmos_strap, reference)
+        strobe(20.66, nmos_strap, signal)
+        strobe(20.66, pmos_strap, signal + "_b")
+        strobe(22.24, nmos_strap, reference)
+        strobe(22.24, pmos_strap, reference + "_b")
+        strobe(24.62, nmos_strap, reference + "_b")
+        strobe(23.62, pmos_strap, reference)
 
         # sample node between S and R
         canvas.box("li", at(20.97), 1.9, at(21.93), 2.07)
@@ -531,9 +552,7 @@ def draw_sampler(layout):
     mos(canvas, "n", 25.46, nmos_top - 0.42, 0.42, 0.5, 1, "t")
     mos(canvas, "p", 25.46, pmos_bottom, 0.42, 0.5, 1, "b")
     for y_from, net in ((nmos_strap, "rz"), (pmos_strap, "rz_b")):
-        via(canvas, 26.0, y_from, "li", "met1")
-        wire(canvas, "met1", [(26.0, y_from), (26.0, bus[net])], 0.17)
-        via(canvas, 26.0, bus[net], "met1", "met2")
+        riser(canvas, 26.0, y_from, bus[net])
     via(canvas, 26.395, 2.19, "li", "met1")
     via(canvas, 26.395, 10.91, "li", "met1")
     wire(canvas, "met1", [(26.395, 2.19), (26.395, 10.91)], 0.17)
@@ -572,17 +591,8 @@ def draw_sampler(layout):
     canvas.box("met2", 0.0, 12.2, 51.7, 12.65)
     edge_pin(canvas, pins, "vdd", 0.1, 12.425)
 
-    # substrate taps and vss
-    strip = tap(canvas, "p", 19.9, 0.5, 32.1, 0.95)
-    canvas.cuts("mcon", *strip)
-    canvas.box("met1", 0.0, 0.45, 51.7, 1.0)
-    via(canvas, 0.5, 0.725, "met1", "met2")
-    canvas.box("met2", 0.0, 0.5, 1.0, 0.95)
-    edge_pin(canvas, pins, "vss", 0.1, 0.725)
-
-    # outline
-    canvas.box("hvi", 0.0, 0.0, width, height)
-    canvas.box("boundary", 0.0, 0.0, width, height)
+    vss_rail(canvas, pins, 19.9, 32.1, 51.7)
+    outline(canvas, width, height)
     return canvas, pins
 
 
@@ -596,9 +606,7 @@ def draw_clamp(layout):
     mos(canvas, "p", 3.0, 5.5, 0.42, 0.5, 1, "b")
     bus = {"cl": 3.2, "vcl": 3.8, "cl_b": 4.4}
     for y_from, net in ((2.515, "cl"), (4.985, "cl_b")):
-        via(canvas, 3.54, y_from, "li", "met1")
-        wire(canvas, "met1", [(3.54, y_from), (3.54, bus[net])], 0.17)
-        via(canvas, 3.54, bus[net], "met1", "met2")
+        riser(canvas, 3.54, y_from, bus[net])
 
     # reference side
     via(canvas, 3.145, 1.79, "li", "met1")
@@ -634,17 +642,8 @@ def draw_clamp(layout):
     canvas.box("met2", 0.0, 6.35, 5.0, 6.8)
     edge_pin(canvas, pins, "vdd", 0.1, 6.575)
 
-    # substrate tap and vss
-    strip = tap(canvas, "p", 2.4, 0.5, 4.7, 0.95)
-    canvas.cuts("mcon", *strip)
-    canvas.box("met1", 0.0, 0.45, 5.0, 1.0)
-    via(canvas, 0.5, 0.725, "met1", "met2")
-    canvas.box("met2", 0.0, 0.5, 1.0, 0.95)
-    edge_pin(canvas, pins, "vss", 0.1, 0.725)
-
-    # outline
-    canvas.box("hvi", 0.0, 0.0, width, height)
-    canvas.box("boundary", 0.0, 0.0, width, height)
+    vss_rail(canvas, pins, 2.4, 4.7, 5.0)
+    outline(canvas, width, height)
     return canvas, pins
 
 

@@ -9,16 +9,20 @@ does that instead. Circuits run on the kit's 5 V devices (g5v0d10v5) from 4.5 to
 sequencer uses sky130_fd_sc_hd cells at 1.8 V.
 
 ```
- vrst  vrdrh/vrdrl                    vdd 5 V                          vddl 1.8 V
-   |     |                              |                                  |
- +-v-----v---+ col +---------+ ota_in +-+----------+ drive +-------+       |
- | pixel x16 |---->| sampler |------->| ota (buf)  |------>| clamp |--> out (read against vrdrl)
- +-----^-----+  |  | Cs  Cr  |        +------^-----+       +---^---+       |
-       |        |  +----^----+               |                 |          |
- rdr nand x16   column_sink   s1 s2 rs rr rz |             cl  |     +-----+-----+
- sel shifters x16 <---- switch shifters x8 <-+-----------------+-----| sequencer |<- clk, rst_n, wake_req
-       bias (beta multiplier, start-up, en) feeds sink and ota        +-----------+-> valid, busy
+ vrst  vrdrh/vrdrl                    vdd 5 V                                   vddl 1.8 V
+   |     |                              |                                           |
+ +-v-----v---+ col +---------+ ota_in +-+----------+ drive +-------+ hold +------+  |
+ | pixel x16 |---->| sampler |------->| ota (buf)  |------>| clamp |----->| ota  |--> out (read against vrdrl)
+ +-----^-----+  |  | Cs  Cr  |        +------^-----+       +---^---+      +------+  |
+       |        |  +----^----+               |                 |        out driver |
+ rdr nand x16   column_sink   s1 s2 rs rr rz |             cl  |            +------+----+
+ sel shifters x16 <---- switch shifters x8 <-+-----------------+------------| sequencer |<- clk, rst_n, wake_req
+       bias (beta multiplier, start-up, en) feeds sink, ota and driver      +-----------+-> valid, busy
 ```
+
+The core is drawn: one pixel, the sampler, the OTA, the clamp and the out driver, placed and wired
+by `layout/core_layout.py` (`doc/core.png`). The column simulates the core and the other fifteen
+pixels from their extraction, and the sink, bias, level shifters and RDR drivers as schematics.
 
 ## Results
 
@@ -64,16 +68,21 @@ On a machine with the tools listed below and `PDK_ROOT` pointing at a folder tha
 
 Other targets: `make mc SEED=7` (the fixed-seed mismatch set at tt, FPN before and after
 correction at 1 pA, 1 nA and 1 uA), `make wake CORNER=ss` (wake edge to the first valid sample),
-and `make swing`, `make bias`, `make ota`, `make powerdown` and `make cosim_walk` with `CORNER=`
-tt, ss (ss_cold) or ff (ff_hot).
+`make layout` (draws the core into build/gds, runs DRC, LVS, extraction and the core's own row by
+`signoff run signoff/core.toml`, then reruns the swing, OTA, wake and column benches on the
+extraction), `make crossings` (the short benches at the crossings of the supply, temperature and
+passive ranges, outside CI), and `make swing`, `make bias`, `make ota`, `make powerdown` and
+`make cosim_walk` with `CORNER=` tt, ss (ss_cold) or ff (ff_hot).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command that judges it. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items in `signoff/pending`. Besides it: ngspice 45 with XSPICE and `vlnggen`, Verilator,
-Yosys with read_slang, gcc, GNU make and Python 3 (standard library only, plus matplotlib for
-`doc/plots.py`).
+Yosys with read_slang, Magic and netgen (which signoff runs for DRC, LVS and extraction), gcc,
+GNU make, Python 3 (standard library only, plus matplotlib for `doc/plots.py`) and a Python with
+the klayout module for the layout script, named by `PYTHON_EXE` (`.ci/run` installs the module
+from PyPI where that Python lacks it).
 
 The co-simulation library is built from a copy of ngspice's Verilator shim in `build/shim`,
 patched by the Makefile, because the shim as installed can drop the first rising edge of an output
@@ -83,10 +92,11 @@ patched by the Makefile, because the shim as installed can drop the first rising
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | one SPICE subcircuit per block, and core.sp and column.sp above them |
+| cells/ | one SPICE subcircuit per block, core.sp above the drawn ones, and column.sp, the whole column for the testbenches |
+| layout/ | the klayout.db script that draws the core and its cells, and `render.py`, which draws `doc/core.png` from the GDS |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | ngspice decks, the co-simulation fixture and `readout.py`, which measures the column benches |
+| benches/ | ngspice decks, the co-simulation fixture, `readout.py`, which measures the column and swing benches, and `crossings.toml`, the configuration of `make crossings` |
 | scripts/ | conversion of the synthesised sequencer to a transistor-level netlist |
-| signoff/ | the configuration, its locked limits and the list of open items |
+| signoff/ | the column's configuration with its locked limits, the drawn core's configuration (core.toml) and the list of open items |
 | tests/ | own tests, and the planted faults in tests/faults/ |
 | doc/ | datasheet (pins, timing, characteristics), design review, budgets and design notes |
