@@ -1,15 +1,18 @@
 Budgets
 =======
 
-The plan's estimates are replaced here by simulated values, all from the schematic.
+The plan's estimates are replaced here by simulated values. Unless a figure says otherwise it comes
+from the drawn core and pixels from extraction, with the column sink, the bias, the level shifters
+and the RDR drivers as schematics, in ``.ci/run`` (``make check``) on a clean clone of commit
+4b1c18a.
 
 Levels and swing
 ----------------
 
-The levels below were taken at the sample instants of the swing bench, which reads one pixel at
-1 pA and one at 1 uA through the sink, sampler, OTA and clamp with bench strobes. They come from a
-by-hand ngspice run of the deck that ``signoff sim signoff/burstpixelcolumn.toml swing --corner C``
-wrote, with measures of the sense node, the column line and out added to it.
+The swing bench reads one pixel at 1 pA (row 0, the core's own pixel) and one at 1 uA (row 1)
+through the sink, sampler, OTA, clamp and out driver, strobed by the co-simulated sequencer, and
+prints the levels of each row's sense node (SN) and of the column line just before rdr rises (the
+signal sample) and just before it falls (the reference sample), and out in the valid window.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +23,9 @@ wrote, with measures of the sense node, the column line and out added to it.
      - ss_cold, 1 pA
      - ss_cold, 1 uA
    * - SN at the signal sample
-     - 3.290
+     - 3.291
      - 2.679
-     - 3.190
+     - 3.191
      - 2.646
    * - SN at the reference sample
      - 2.200
@@ -30,55 +33,68 @@ wrote, with measures of the sense node, the column line and out added to it.
      - 2.200
      - 2.154
    * - col at the signal sample
-     - 1.669
+     - 1.891
      - 1.371
-     - 1.486
+     - 1.745
      - 1.284
    * - col at the reference sample
-     - 0.962
-     - 0.921
-     - 0.903
-     - 0.873
+     - 0.966
+     - 0.920
+     - 0.909
+     - 0.870
    * - out in the valid window
-     - 1.313
-     - 1.761
-     - 1.394
-     - 1.795
+     - 1.285
+     - 1.741
+     - 1.370
+     - 1.776
 
 vrdrl is 2.2 V. It lies 0.45 V below the sense node at 1 uA at ss_cold, where the plan asked for at
 least 0.25 V, and it keeps the column line at the reference at 0.87 V or more at ss_cold, against the
 sink's 0.5 V limit. M1 (2/10) is in strong inversion at 1 uA, which adds swing, and its on-resistance
 at the reference takes back about 50 mV at 1 uA (the sense node sits 46 mV below vrdrl at ss_cold).
-The chain gain from the column line to vrdrl - out is 0.94 to 0.95. It is the charge sharing of
-Cs and Cr with ota_in (1.3 % of Cs) times the clamp's k. The clamp capacitor is 24 x 24 um (1.17 pF
-at the typical corner) rather than 1 pF, because with 1 pF and 50 fF on out k falls to 0.943 at the
-low-capacitance corner.
+The difference of the two column samples changes by 474 mV from 1 pA to 1 uA at tt and out by
+455 mV, so the chain gain from the column line to vrdrl - out is 0.96 (0.96 at ss_cold too). It is
+the charge sharing of Cs and Cr with ota_in times the clamp's k, which is near 0.98 now that the out
+driver isolates the clamp node from the load on out. Each row's own level differs from this gain by
+a few millivolts of switch injection, which is the same in every row.
 
-The corrected swing from 1 pA to 1 uA is 448 mV at tt, 402 mV at ss_cold and 489 mV at ff_hot (swing bench in ``make check`` on a clean clone of commit a6f9abf), against the 250 mV limit.
+The corrected swing from 1 pA to 1 uA is 455 mV at tt, 407 mV at ss_cold and 504 mV at ff_hot,
+against the 250 mV limit. Single-bench runs of the swing bench on the schematic, made after the out
+driver was added and before the core was drawn (``signoff sim signoff/burstpixelcolumn.toml swing
+--corner C``), gave 468, 416 and 518 mV, so extraction costs about 2 to 3 %.
 
 Currents
 --------
 
 Active current is the mean of vdd, vrdrh, vrdrl and vrst from en rising to en falling in the column
-bench, less the photocurrents, which return through a separate source. In ``make check`` at commit a6f9abf it is 43.0 uA at tt, 31.2 uA at ss_cold and 58.2 uA at ff_hot, against 80 uA at tt. At tt it
-splits into about 25 uA for the OTA (including its 2 uA reference), 8 uA for the column sink, 4 uA
-for the rest of the bias, and about 6 uA for the level shifters and RDR drivers while they switch.
+bench, less the photocurrents, which return through a separate source. It is 70.4 uA at tt,
+50.7 uA at ss_cold and 99.2 uA at ff_hot, against 80 uA at tt. The first build drew 43.0 uA at tt
+(about 25 uA for the OTA with its 2 uA reference, 8 uA for the column sink, 4 uA for the rest of
+the bias and 6 uA for the level shifters and RDR drivers while they switch), so the out driver, a
+second copy of the OTA at the same current, and its bias branch add about 27 uA and leave 9.6 uA of
+margin. We kept the driver at full current because a 0.5 pF load precharged to 0 V now takes about
+150 ns of the 300 ns valid window to settle at tt, and by its slew rate alone half the current would
+about double that. The leaner driver was not simulated.
+
 The OTA's rising slew into the 1.2 to 1.3 pF that it sees while cl is closed is 8 to 11 V/us, below
 the plan's 15 V/us. Its largest step (about 1.2 V) still settles well within the 600 ns that cl is
-closed, and the row figures above include it.
-The bias current follows the constant-gm law, so the sink runs at 6.1 uA at ss_cold and 11.3 uA at
-ff_hot (bias bench).
+closed, and the row figures above include it. The bias current follows the constant-gm law, so the
+sink runs at 8.0 uA at tt, 6.1 uA at ss_cold and 11.3 uA at ff_hot (bias bench).
 
 Power-down current at ff_hot, dark, with the clock stopped and the sequencer as synthesised kit
-cells on transistors, is 16.2 nA against 200 nA (powerdown bench in ``make check`` at commit a6f9abf). The sequencer's 132 cells take 14.2 nA from vddl, the 5 V readout 2.0 nA from vdd, and vrdrh, vrdrl and vrst together less than 0.1 nA.
+cells on transistors, is 16.8 nA against 200 nA (powerdown bench). The sequencer's 132 cells take
+14.6 nA from vddl, the 5 V readout 2.1 nA from vdd, and vrdrh, vrdrl and vrst together less than
+0.1 nA.
 
 Mismatch
 --------
 
 Each sample is one column of sixteen pixels read at 1 pA, 1 nA and 1 uA. FPN is the sample
 standard deviation over the sixteen pixels, divided by the mean swing of the same sample from 1 pA
-to 1 uA. The table gives the worst of six samples at tt for the configuration's own draw, which
-``make check`` runs at every corner, and for further draws by ``make mc SEED=N`` outside CI.
+to 1 uA. The table gives the worst of six samples for the configuration's own draw, which
+``make check`` runs at every corner, and for further draws at tt by ``signoff sim
+signoff/burstpixelcolumn.toml mc --corner tt --seed N`` (what ``make mc SEED=N`` runs) outside CI,
+all on the clean clone of commit 4b1c18a.
 
 .. list-table::
    :header-rows: 1
@@ -86,41 +102,77 @@ to 1 uA. The table gives the worst of six samples at tt for the configuration's 
    * - Draw
      - worst residual FPN (%)
      - least reduction (%)
-     - run
    * - own draw
-     - 0.360 (tt), 0.402 (ss_cold), 0.322 (ff_hot)
-     - 80.7 (tt), 80.9 (ss_cold), 81.0 (ff_hot)
-     - ``make check`` at commit a6f9abf
-   * - 7
-     - 0.331
-     - 89.3
-     - ``make mc SEED=7``
-   * - 8
-     - 0.383
-     - 87.8
-     - ``make mc SEED=8``
-   * - 9
-     - 0.359
-     - 85.9
-     - ``make mc SEED=9``
-   * - 10
-     - 0.364
-     - 82.9
-     - ``make mc SEED=10``
+     - 0.330 (tt), 0.366 (ss_cold), 0.298 (ff_hot)
+     - 86.2 (tt), 86.1 (ss_cold), 85.9 (ff_hot)
+   * - seed 8
+     - 0.375
+     - 89.6
+   * - seed 9
+     - 0.365
+     - 82.0
+   * - seed 10
+     - 0.397
+     - 85.5
 
-The 0.6 % stretch row holds in every sample of these runs. The seeded draws ran on the circuits and
-benches of commit a6f9abf.
+The 0.6 % stretch row holds in every sample of these runs. With the same seeds, the schematic of the
+first build gave a worst residual of 0.32 to 0.40 % and a least reduction of 80.7 to 87.8 %.
+
+Crossings
+---------
+
+The shortest bench of each block ran once, outside CI, at the crossings that the specification's
+ranges allow, by ``make crossings`` on a clean clone of commit 4b1c18a. The swing bench holds the
+pixel, sampler, OTA, clamp, out driver, level shifters, RDR drivers, sink and bias with the
+co-simulated sequencer, so it shows every shifter flipping too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - swing (mV)
+     - load error (mV)
+     - phase margin, worst (deg)
+     - bias start-up (us)
+     - sink (uA)
+   * - ss, -20 C, vdd 5.5 V, vddl 1.62 V, RC high (ss_cold_5v5)
+     - 413
+     - 0.009
+     - 79.6
+     - 0.21
+     - 6.65
+   * - ff, 85 C, vdd 4.5 V, vddl 1.98 V, RC low (ff_hot_4v5)
+     - 489
+     - 0.020
+     - 78.3
+     - 0.22
+     - 10.4
+   * - ff, 85 C, 5.5 V, RC high (ff_rc_high)
+     - 514
+     - 0.018
+     - 79.6
+     - 0.23
+     - 8.50
+   * - ss, -20 C, 4.5 V, RC low (ss_rc_low)
+     - 400
+     - 0.003
+     - 78.9
+     - 0.20
+     - 8.13
+
+Every row that these benches print (swing, load_error, ota_phase_margin, bias_start_up, sink_step
+and slow_ramp) is met at every crossing, so no case was added. The lowest swing, 400 mV, is at
+ss_rc_low, 7 mV below ss_cold.
 
 CI cost
 -------
 
-One ``make check`` on a clean clone with an empty HOME took 10 min 55 s of wall time on 8 cores
-and 82 CPU minutes (commit a6f9abf). The same run at commit 06a4658, beside a copy of the locked
-files so that the lock check ran too, took 10 min 51 s, and at commit cb464db 10 min 13 s. Building the co-simulation library, synthesising the sequencer
-and the own tests take well under a minute of it. The runs of ``signoff run`` are these. The
-minutes a run are estimates: column and wake from single-bench ``signoff sim`` runs at tt (3.2 and
-about 1.5 minutes on one thread), mc as the remainder of the 82 CPU minutes shared over its 18 runs,
-and the short benches from their logs.
+One ``.ci/run`` (``make check``) on a clean clone of commit 4b1c18a with an empty HOME took
+12 min 34 s of wall time on 8 cores and 92.5 CPU minutes. Building the co-simulation library,
+synthesising the sequencer, drawing the core and the own tests take well under a minute of it, and
+``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core's swing row at three corners and
+its layout fault) about 30 s. The minutes a run below are the time from each run's deck to its last
+table in that run's folders, with eight runs sharing the cores.
 
 .. list-table::
    :header-rows: 1
@@ -131,29 +183,39 @@ and the short benches from their logs.
      - CPU minutes
    * - mc (6 samples at 3 corners, three transients each)
      - 18
-     - 3.5
-     - 63
+     - 3.7
+     - 67
    * - column (3 corners, three transients each)
      - 3
-     - 3.2
-     - 10
-   * - wake (3 corners, two transients each)
+     - 3.8
+     - 11
+   * - wake (3 corners, three transients each)
      - 3
-     - 1.6
-     - 5
+     - 3.9
+     - 12
+   * - swing (3 corners, three transients each)
+     - 3
+     - 0.3
+     - 1
    * - powerdown (ff_hot)
      - 1
-     - 1
-     - 1
-   * - swing, bias, ota, cosim_walk (3 corners each, cosim_walk at tt)
-     - 10
+     - 0.4
+     - 0.4
+   * - bias, ota, cosim_walk (3 corners each, cosim_walk at tt)
+     - 7
      - under 0.1
-     - 0.5
-   * - fault phase (ota_phase_margin.patch, the OTA bench at 3 corners)
+     - 0.2
+   * - fault phase (ota_phase_margin.patch with the OTA redrawn, OTA bench at 3 corners)
      - 3
      - under 0.1
      - 0.1
+   * - core.toml (swing at 3 corners, DRC, LVS, extraction, driver_enable_open.patch)
+     - 3
+     - 0.3
+     - 1.5
 
-The mc bench is three quarters of the cost. CI stays well under its 30-minute aim on 8 cores. On 2
-cores the same runs would take about 45 minutes, so mc transients, which already end once row 15's
-window has closed, are the first place to shorten if needed, never its samples.
+The mc bench is three quarters of the cost. Extraction made no run noticeably slower than on the
+schematic (mc was estimated at 3.5 CPU minutes a run before the core was drawn). The wake bench has grown by
+its third transient at 1 pA. CI stays under its 30-minute aim on 8 cores. On 2 cores the same runs
+would take about 50 minutes, so mc transients, which already end once row 15's window has closed,
+are the first place to shorten if needed, never its samples.

@@ -58,7 +58,8 @@ Pins
 
 vrst and vrdrl are fixed levels that do not follow vdd. vrdrl = 2.2 V lies 0.45 V below the sense
 node at 1 uA at ss_cold (2.65 V), and the column line at the reference sample stays at 0.87 V or
-more there, 0.37 V above the level down to which the column sink holds its current.
+more there, 0.37 V above the level down to which the column sink holds its current (swing bench,
+extracted core, in the run named under Characteristics).
 
 Operation
 ---------
@@ -122,19 +123,19 @@ Characteristics
      - ff_hot
      - Limit
    * - Corrected swing, 1 pA to 1 uA
-     - 448 mV
-     - 402 mV
-     - 489 mV
+     - 455 mV
+     - 407 mV
+     - 504 mV
      - at least 250 mV
    * - Residual FPN, worst of 1 pA, 1 nA and 1 uA, worst of 6 samples
-     - 0.36 %
-     - 0.40 %
-     - 0.32 %
+     - 0.33 %
+     - 0.37 %
+     - 0.30 %
      - at most 1.5 % (0.6 % stretch)
    * - FPN reduction, least of 6 samples
-     - 80.7 %
-     - 80.9 %
-     - 81.0 %
+     - 86.2 %
+     - 86.1 %
+     - 85.9 %
      - at least 75 %
    * - Wake request to first valid sample
      - 4.35 us
@@ -147,9 +148,9 @@ Characteristics
      - 1.80 us
      - at most 2 us
    * - Bias start-up to 95 %
+     - 0.22 us
+     - 0.23 us
      - 0.20 us
-     - 0.21 us
-     - 0.18 us
      - at most 2 us
    * - Column sink current
      - 8.0 uA
@@ -157,35 +158,50 @@ Characteristics
      - 11.3 uA
      -
    * - Active current (vdd, vrdrh, vrdrl, vrst), photocurrent excluded
-     - 43.0 uA
-     - 31.2 uA
-     - 58.2 uA
+     - 70.4 uA
+     - 50.7 uA
+     - 99.2 uA
      - at most 80 uA at tt
    * - Power-down current, all five supplies, dark, clock stopped
      -
      -
-     - 16.2 nA
+     - 16.8 nA
      - at most 200 nA at ff_hot
-   * - OTA phase margin, clamp load
-     - 79.2 deg
-     - 85.3 deg
-     - 73.9 deg
+   * - Phase margin, worst of the OTA (clamp load, ota_in at 0.8 and 2.2 V) and the out driver
+       (0.5 pF and no load, input at 1.15 and 2.35 V)
+     - 78.1 deg
+     - 79.6 deg
+     - 78.1 deg
      - at least 55 deg
-   * - OTA unity-gain frequency, clamp load
-     - 12.0 MHz
-     - 11.5 MHz
-     - 12.4 MHz
+   * - Unity-gain frequency, OTA with the clamp load
+     - 11.3 MHz
+     - 9.1 MHz
+     - 14.1 MHz
      -
-   * - Row 0 against row 15, equal photocurrent
-     - 0.20 mV
-     - 0.11 mV
-     - 0.39 mV
+   * - Unity-gain frequency, out driver with 0.5 pF
+     - 13.5 MHz
+     - 11.0 MHz
+     - 17.0 MHz
+     -
+   * - out with 0.5 pF switched on at valid's rise from either rail, against no load, read 20 ns
+       before valid falls
+     - 0.010 mV
+     - 0.019 mV
+     - 0.026 mV
+     - at most 1 mV
+   * - Row 0 against row 15, equal photocurrent, worst of 1 nA (capacitors from either rail) and
+       1 pA
+     - 0.27 mV
+     - 0.68 mV
+     - 0.43 mV
      - at most 2 mV
 
-Every figure of the table is from ``make check`` (``signoff run signoff/burstpixelcolumn.toml``)
-on a clean clone of commit a6f9abf (the same figures again at commit cb464db), read from its row table or, for the sink current, the
-unity-gain frequency and the active current away from tt, from the logs of its bias, OTA and column
-benches.
+Every figure of the table but the bias start-up and the sink current (bias bench, schematics
+alone) comes from the extracted core and pixels, with the sink, the bias, the level shifters and
+the RDR drivers as schematics, in ``.ci/run`` (``make check``) on a clean clone
+of commit 4b1c18a. They are read from its row table or, for the sink current, the unity-gain
+frequencies and the active current away from tt, from the logs of its bias, OTA and column benches.
+The drawn core is 64.9 x 143.4 um, with the pixel at a 15 um pitch (``doc/core.png``).
 
 Pixel recovery and burst interval
 ---------------------------------
@@ -200,8 +216,24 @@ times shorter. Bursts should therefore be at least 5 ms apart where the scene ho
 Sense-node leakage
 ------------------
 
-M1's source is the only diffusion on the sense node, so its leakage stays below the 1 pA test
-point. In the column bench at ff_hot a dark row reads 30.7 mV above the same row at 1 pA, and in a
-by-hand operating point of one pixel at ff, 85 C the sense node moves 39 mV between 0 and 1 pA,
-which corresponds to about 0.4 pA of leakage. ngspice's default gmin of 1 pS would add 3 pA at the
+M1's source is the only diffusion on the sense node, also in the drawn pixel, so its leakage stays
+below the 1 pA test point. In the column bench at ff_hot a dark row reads 31.6 mV above the same
+row at 1 pA (extracted, in the run named under Characteristics), and in a by-hand operating point of
+one schematic pixel at ff, 85 C the sense node moves 39 mV between 0 and 1 pA, which corresponds to
+about 0.4 pA of leakage. ngspice's default gmin of 1 pS would add 3 pA at the
 sense node, so every simulation of this macro runs with gmin = 1 fS.
+
+Layout
+------
+
+The core is drawn by ``layout/core_layout.py`` and passes the kit's KLayout DRC deck, Magic's full
+DRC and netgen LVS for each of its cells and for the whole (``signoff run signoff/core.toml``). The
+cells are stacked with the pixel on top, so pixels 1 to 15 continue the column line upward at the
+same 15 um pitch. The row lines (rdr, vrst, sel) run across the pixel on met1 and enter the core at
+its left edge, like every strobe, bias and enable pin. vdd, vss, vrdrl and en run up a met3 channel
+along the left edge and are pinned at its foot, out is pinned at the bottom edge and col and pd at
+the pixel.
+
+The pixel's sense node lies between the vrst line and the vss line. Its extracted wiring
+capacitance is 0.50 fF to vss, 0.21 fF to vrst and under 0.04 fF to every other net, with none to
+sel, col or any net of the readout, so row 0 inside the core reads like the other rows.

@@ -63,7 +63,7 @@ unless stated).
        it misses 75 % in many seed sets with a large follower.
      - serious
      - M2 fixed at 0.42/0.5 and M1 at 20 um2. The 0.6 % stretch is reported, not promised.
-     - ``make mc SEED=...`` with three further seeds at tt, outside CI: worst residual 0.383, 0.359 and 0.364 %, least reduction 87.8, 85.9 and 82.9 % for seeds 8, 9 and 10, every sample met (doc/budget.rst).
+     - ``make mc SEED=...`` with three further seeds at tt, outside CI: worst residual 0.383, 0.359 and 0.364 %, least reduction 87.8, 85.9 and 82.9 % for seeds 8, 9 and 10, every sample met (doc/budget.rst). Repeated on the extracted core and pixels at commit 4b1c18a: 0.375, 0.365 and 0.397 %, least reduction 89.6, 82.0 and 85.5 %.
    * - DR8
      - mc is 18 runs of three co-simulated transients, and a fault aimed at an FPN row would rerun
        all of them.
@@ -95,7 +95,7 @@ The schematic column of the first build was read against the specification by on
 looked for faults that no row would show, and the revised plan (out driver, valid timing, drawn
 core) by a second. Each case below was found by reading. The runs in the last column are on the
 drawn core and pixel from extraction, with the other blocks as schematics, in ``make check`` at
-commit @RUN@ unless stated.
+commit 4b1c18a unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,8 @@ commit @RUN@ unless stated.
        2 uA branch in the bias cell (iref_driver) and off with en. out floats in sleep. The
        driver's phase margin is judged by ota_phase_margin, with 0.5 pF and with no load.
      - swing bench, three runs: no load, 0.5 pF precharged to 0 V and to vdd, switched on at
-       valid's rise. ``load_error_mv`` @LOAD@ against 1 mV. Driver phase margin @DRIVERPM@.
-       Active current @ACTIVE@ uA at tt against 80 uA.
+       valid's rise. ``load_error_mv`` 0.010 mV at tt, 0.019 mV at ss_cold and 0.026 mV at ff_hot against 1 mV. Driver phase margin 81.1 to 95.1 deg over both loads, both input levels and every corner.
+       Active current 70.4 uA at tt against 80 uA.
    * - RR2
      - valid fell on the edge on which cl closed and rr opened, so a consumer sampling on valid's
        fall caught out moving.
@@ -124,7 +124,7 @@ commit @RUN@ unless stated.
      - valid falls at cycle 6 of the next row period, two cycles before cl closes, on an edge on
        which no other strobe switches. Row time and first valid sample are unchanged.
      - cosim_walk checks the new row table (``wrong_bits`` 0). column bench: ``valid_droop_mv``,
-       now from 20 ns after valid rises to 10 ns after it falls, @DROOP@ mV against 1 mV.
+       now from 20 ns after valid rises to 10 ns after it falls, 0.15 (tt), 0.12 (ss_cold) and 0.18 (ff_hot) mV against 1 mV.
    * - RR3
      - Row 0 sat in the core beside nets that rows 1 to 15 lack, and rows 1 to 15 were schematics.
        At 1 pA a coupled kick stays for about 1 ms, so one such outlier adds about 0.5 % of swing
@@ -133,7 +133,7 @@ commit @RUN@ unless stated.
      - Every row is the extracted pixel. The core is simulated from its flat extraction, so its
        wiring comes from the layout. Only vrst, vss, vdd, sel, rdr and col reach the pixel, and
        the extracted sense node of the core's pixel couples to none of the core's own nets.
-     - wake bench with a third run at 1 pA: ``row0_error_mv`` @ROW0@ mV against 2 mV.
+     - wake bench with a third run at 1 pA: ``row0_error_mv`` 0.27 (tt), 0.68 (ss_cold) and 0.22 (ff_hot) at 1 pA, and at most 0.46 mV at 1 nA from either rail mV against 2 mV.
    * - RR4
      - The sense node keeps any coupling between sel's rise and s1. 0.1 fF from a 5 V step moves
        a 1 pA row by about 10 mV. It is the same in every pixel, so no FPN row sees it, but it
@@ -154,5 +154,8 @@ commit @RUN@ unless stated.
        The OTA bench biases both amplifiers from the bias cell and judges the OTA at 0.8 and
        2.2 V and the driver at 1.15 and 2.35 V. The level table is regenerated from the swing
        bench, which prints every level.
-     - ota bench: least phase margin @PM@ deg. Level table in doc/budget.rst from the swing bench
-       of the same run.
+     - ota bench: least phase margin 78.1 deg (the OTA at ff_hot, ota_in at 2.2 V). Level table in
+       doc/budget.rst from the swing bench of the same run. Its column levels at ss_cold now give
+       0.965 x 422 mV = 407 mV, as the swing row does. The old table gave 1.486 V for the column
+       at the 1 pA signal sample, where the bench now reads 1.745 V. The old by-hand reading was
+       not repeated.

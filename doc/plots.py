@@ -23,7 +23,7 @@ def transfer(pairs, path):
         axes.semilogx(PHOTOCURRENTS, [1000 * row["corrected"] for row in rows], "o-", markersize=3, label=corner)
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("vrdrl - out (mV)")
-    axes.set_title("Corrected output, column bench, extracted core and pixels")
+    axes.set_title("Corrected output, column bench, extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()

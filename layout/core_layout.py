@@ -3,7 +3,6 @@
 Run with $PYTHON_EXE: python layout/core_layout.py OUT_FOLDER
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -21,7 +20,7 @@ LAYERS = {
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# contact and via cuts: size, spacing, enclosure below, enclosure above
+# licon and mcon cuts
 CUT = 0.17
 CUT_PITCH = 0.36
 

@@ -29,35 +29,40 @@ pixels from their extraction, and the sink, bias, level shifters and RDR drivers
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
 | Rows read in photocurrent order, wake to sleep | at least 16 | 16 | 16 | 16 |
-| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.360 | 0.402 | 0.322 |
-| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.353 | 0.391 | 0.322 |
-| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.320 | 0.362 | 0.295 |
-| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.360 | 0.402 | 0.322 |
-| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 80.7 | 80.9 | 81.0 |
-| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 81.2 | 81.6 | 81.7 |
-| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 83.0 | 83.2 | 83.4 |
-| Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 448 | 402 | 489 |
+| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.328 | 0.366 | 0.298 |
+| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.330 | 0.361 | 0.297 |
+| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.316 | 0.345 | 0.274 |
+| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.330 | 0.366 | 0.298 |
+| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 86.2 | 86.1 | 85.9 |
+| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 86.4 | 86.6 | 86.4 |
+| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 86.9 | 87.2 | 87.5 |
+| Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 455 | 407 | 504 |
 | Wake edge to first valid sample (us) | at most 5 | 4.35 | 4.35 | 4.35 |
 | Further valid samples, interval (us) | at most 2 | 1.80 | 1.80 | 1.80 |
-| Bias start-up to 95 % (us) | at most 2 | 0.198 | 0.213 | 0.180 |
-| Power-down current, all supplies (nA) | at most 200 | | | 16.2 |
-| Active current, photocurrent excluded (uA) | at most 80 | 43.0 | | |
-| OTA phase margin with its clamp load (deg) | at least 55 | 79.2 | 85.3 | 73.9 |
+| Bias start-up to 95 % (us) | at most 2 | 0.219 | 0.233 | 0.202 |
+| Power-down current, all supplies (nA) | at most 200 | | | 16.8 |
+| Active current, photocurrent excluded (uA) | at most 80 | 70.4 | | |
+| OTA and out driver phase margin, worst case (deg) | at least 55 | 78.1 | 79.6 | 78.1 |
 | Model against transistors (mV) | at most 10 | open | open | open |
 | Sequencer bench failures, reset unknowns, flow slack and violations | as locked | open | | |
 
-Source: schematic for every figure. Run: `make check` (`signoff run signoff/burstpixelcolumn.toml`)
-on a clean clone of commit a6f9abf, 8 cores, verdict SIGNOFF OPEN, repeated at commits 06a4658
-and cb464db with identical figures. The run at commit 5041e9d between them failed on one mismatch
-sample, from a fault of the co-simulation that is fixed at cb464db (`doc/design_notes.rst`). Rows of our own from the design
-review (co-simulated output walk, one burst per request, row 0 error, dark row, valid-window droop,
-sink step and slow supply ramp) are met in the same run and listed in `doc/design_review.rst`. The
-model, the sequencer's own bench, its flow and the drawn core are not built yet and stand in
-`signoff/pending`.
+Source: the drawn core and the sixteen pixels from their extraction, with the column sink, bias,
+level shifters and RDR drivers as schematics (signoff's own tables call such a mixed netlist
+"schematic"). The bias start-up is the one figure from schematics alone, because its bench holds
+only the bias and the sink. Run: `.ci/run` (`make check`) on a clean clone of commit 4b1c18a with
+an empty HOME and the locked files beside it, 8 cores, verdict SIGNOFF OPEN for
+`signoff/burstpixelcolumn.toml`, on the model, sequencer bench and flow rows only, and SIGNOFF PASS
+for the drawn core (`signoff/core.toml`: DRC in both decks, LVS, extraction, its own swing row of
+407 to 504 mV and the planted layout fault). Rows of our own from the design reviews (co-simulated
+output walk, one burst per request, row 0 error at 1 nA and 1 pA, dark row, valid-window droop,
+out with a switched sampling load, sink step and slow supply ramp) are met in the same run and
+listed in `doc/design_review.rst`. The model, the sequencer's own bench and its flow are not built
+yet and stand in `signoff/pending`.
 
 The corrected output of every row of the column bench against its photocurrent is drawn in
 `doc/transfer.png`, and out, valid and busy through one burst at tt in `doc/burst.png`. Both come
-from the column bench tables of the same `make check` run, drawn by `doc/plots.py`.
+from the column bench tables of the same run, drawn by `doc/plots.py`. `doc/core.png` is the core
+as drawn, rendered from the same run's GDS by `layout/render.py`.
 
 ## Running it
 
