@@ -168,7 +168,8 @@ CI cost
 -------
 
 One ``.ci/run`` (``make check``) on a clean clone of commit 4b1c18a with an empty HOME took
-12 min 34 s of wall time on 8 cores and 92.5 CPU minutes. Building the co-simulation library,
+12 min 34 s of wall time on 8 cores and 92.5 CPU minutes. The same run at commit 38952c8, whose
+layout script draws the same GDS, took 12 min 52 s and gave identical figures. Building the co-simulation library,
 synthesising the sequencer, drawing the core and the own tests take well under a minute of it, and
 ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core's swing row at three corners and
 its layout fault) about 30 s. The minutes a run below are the time from each run's deck to its last
