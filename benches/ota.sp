@@ -2,6 +2,7 @@
 .include ../cells/ota.sp
 .include ../cells/clamp.sp
 .include ../cells/bias.sp
+.include ../cells/column_sink.sp
 .param vdd=5 vddl=1.8 upper=0 cload=0.5p
 
 * supplies, bias and enables
@@ -12,7 +13,11 @@ Ren en_source en 1k
 Ven_b en_b_source 0 0
 Ren_b en_b_source en_b 1k
 Xbias en en_b iref_sink iref_ota iref_driver vdd 0 bias
-Vsink iref_sink 0 1.0
+
+* column sink on the bias, with the column line held at 1.0 V
+Xsink col iref_sink en 0 column_sink
+Vcol col_source 0 1.0
+Rcol col_source col 100
 
 * The beta multiplier has a second operating point at zero current, which the start-up latch
 * leaves in a transient but not in an operating point, so the operating point starts near the
@@ -41,7 +46,7 @@ Lloop_driver out_driver inn_driver 1e9
 Cinject_driver inn_driver inject_driver 1
 Vinject_driver inject_driver 0 dc 0 ac 1
 
-.save v(out_ota) v(inn_ota) v(out_driver) v(inn_driver) i(Vsink)
+.save v(out_ota) v(inn_ota) v(out_driver) v(inn_driver) i(Vcol)
 .control
 foreach case 1 2 3 4
   if $case eq 2
@@ -57,9 +62,9 @@ foreach case 1 2 3 4
     reset
   end
   op
-  let bias_ua = 1e6*i(Vsink)
-  if bias_ua < 1
-    echo "bias not started: $&bias_ua uA"
+  let sink_ua = -1e6*i(Vcol)
+  if sink_ua < 2
+    echo "bias not started: sink at $&sink_ua uA"
   else
     ac dec 50 10 1g
     let freq = real(frequency)
