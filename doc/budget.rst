@@ -169,7 +169,10 @@ CI cost
 
 One ``.ci/run`` (``make check``) on a clean clone of commit 4b1c18a with an empty HOME took
 12 min 34 s of wall time on 8 cores and 92.5 CPU minutes. The same run at commit 38952c8, whose
-layout script draws the same GDS, took 12 min 52 s and gave identical figures. Building the co-simulation library,
+layout script draws the same GDS, took 12 min 52 s and gave identical figures. At commit 325e841, where the OTA bench loads the bias
+with the column sink instead of a held node, a clean clone with an empty HOME and no locked files
+beside it (so the lock check was not applicable) took 12 min 9 s, with the same figures to the
+precision given here. Building the co-simulation library,
 synthesising the sequencer, drawing the core and the own tests take well under a minute of it, and
 ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core's swing row at three corners and
 its layout fault) about 30 s. The minutes a run below are the time from each run's deck to its last

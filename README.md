@@ -50,8 +50,8 @@ Source: the drawn core and the sixteen pixels from their extraction, with the co
 level shifters and RDR drivers as schematics (signoff's own tables call such a mixed netlist
 "schematic"). The bias start-up is the one figure from schematics alone, because its bench holds
 only the bias and the sink. Run: `.ci/run` (`make check`) on a clean clone of commit 4b1c18a with
-an empty HOME and the locked files beside it, 8 cores, repeated at commit 38952c8 with identical
-figures, verdict SIGNOFF OPEN for
+an empty HOME and the locked files beside it, 8 cores, repeated at commits 38952c8 and
+325e841 with the same figures, verdict SIGNOFF OPEN for
 `signoff/burstpixelcolumn.toml`, on the model, sequencer bench and flow rows only, and SIGNOFF PASS
 for the drawn core (`signoff/core.toml`: DRC in both decks, LVS, extraction, its own swing row of
 407 to 504 mV and the planted layout fault). Rows of our own from the design reviews (co-simulated
