@@ -34,7 +34,7 @@ SYNTH_SCRIPT := \
 	tee -o $(BUILD)/sequencer_gates.stat stat -liberty $(LIBERTY); \
 	write_json $(BUILD)/sequencer_gates.json
 
-.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk
+.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk model logic flow
 
 all: cosim gates gds
 
@@ -101,7 +101,7 @@ doc/core.png: $(BUILD)/gds/core.gds layout/render.py
 
 clean:
 	rm -rf $(BUILD)/vlnggen $(SHIM) $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_gates.* \
-		$(BUILD)/sequencer_synth.log $(BUILD)/gds
+		$(BUILD)/sequencer_synth.log $(BUILD)/gds $(BUILD)/flow $(BUILD)/logic
 
 # Benches through sign-off, one bench at one corner
 CONFIG := signoff/burstpixelcolumn.toml
@@ -113,8 +113,16 @@ CORNER_ff := ff_hot
 CORNER_NAME = $(or $(CORNER_$(CORNER)),$(CORNER))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-column wake swing bias ota powerdown cosim_walk: all
+column wake swing bias ota powerdown cosim_walk model: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME)
+
+# the sequencer's own bench and reset test in Icarus, around the model
+logic:
+	signoff sim $(CONFIG) $@ --corner tt
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	env -u SIGNOFF_DIR bash flow/run.sh
 
 # DRC, LVS, extraction and the core's own row, then the benches that hold the drawn cells
 layout: all

@@ -1,4 +1,4 @@
-* Bias start-up, settling for row 0 and slow supply ramp
+* Bias start-up, settling for row 0, slow supply ramp and supply dip
 .include ../cells/bias.sp
 .include ../cells/column_sink.sp
 
@@ -8,13 +8,18 @@
 * by alterparam, so that vdd rises from 0 in ramp_time with en following it.
 .param supply_start=1 ramp_time=10n en_follows=0 en_time=1u
 
+* The dip lies far past the end of the earlier runs. The last run brings it in at 4 us.
+.param dip_time=1 dip_level=1.0
+
 * Gear integration, because trapezoidal ringing on the en nodes otherwise shows up as
 * a ripple of several percent in the sink current.
 .option method=gear
 
 * supply and enables
-Vdd vdd 0 pwl(0 {vdd*supply_start} {ramp_time} {vdd})
-Ven en_source 0 pwl(0 0 {ramp_time} {vdd*en_follows} {en_time} {vdd*en_follows} {en_time+5n} {vdd})
+Vdd vdd 0 pwl(0 {vdd*supply_start} {ramp_time} {vdd} {dip_time} {vdd} {dip_time+100n} {dip_level}
++ {dip_time+1.1u} {dip_level} {dip_time+1.2u} {vdd})
+Ven en_source 0 pwl(0 0 {ramp_time} {vdd*en_follows} {en_time} {vdd*en_follows} {en_time+5n} {vdd}
++ {dip_time} {vdd} {dip_time+100n} {dip_level} {dip_time+1.1u} {dip_level} {dip_time+1.2u} {vdd})
 Ren en_source en 1k
 Ven_b en_b_source 0 pwl(0 0 {ramp_time} {vdd*(1-en_follows)} {en_time} {vdd*(1-en_follows)} {en_time+5n} 0)
 Ren_b en_b_source en_b 1k
@@ -34,7 +39,7 @@ XMdriver_diode driver_bias driver_bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 
 Rdriver_bias driver_bias iref_driver 1k
 
 .control
-save i(Vcol)
+save i(Vcol) vdd
 
 * Values are sample means over short windows instead of meas results, so that the
 * log holds no result lines besides the figures.
@@ -87,12 +92,35 @@ let window = (time ge 1.02m) * (time le 1.03m)
 let ramp_end = mean(sink*window)/mean(window)
 let ramp_end_ua = ramp_end*1e6
 let ramp_error_pct = 100*(ramp_end - $final)/$final
+set ramp_end_ua = "$&ramp_end_ua"
+set ramp_error_pct = "$&ramp_error_pct"
+
+* supply dip to 1 V during a burst, en following the supply
+* At 1 V the core current falls far under the sense threshold while the latch stays set,
+* so the core has to come back without the kick.
+alterparam ramp_time=1u
+alterparam en_time=1.01u
+alterparam dip_time=4u
+reset
+tran 2n 8u 0 5n
+let sink = -i(Vcol)
+let low = v(vdd) lt 0.99*vecmax(v(vdd))
+let back = vecmax(time*low)
+let outside = (abs(sink/$final - 1) gt 0.05) * (time ge 4u)
+let settled = vecmax(time*outside)
+let window = (time ge 7.5u) * (time le 8u)
+let dip_end = mean(sink*window)/mean(window)
+
+* forced far over its limit when the sink has not come back by the end of the run
+let recovered = abs(dip_end/$final - 1) lt 0.05
+let dip_recovery_us = 1e6*(settled - back)*recovered + 1000*(1 - recovered)
 
 echo "start_us = $start_us"
 echo "sink_s1_ua = $sink_s1_ua"
 echo "sink_s2_ua = $sink_s2_ua"
 echo "sink_step_pct = $sink_step_pct"
-echo "ramp_end_ua = $&ramp_end_ua"
-echo "ramp_error_pct = $&ramp_error_pct"
+echo "ramp_end_ua = $ramp_end_ua"
+echo "ramp_error_pct = $ramp_error_pct"
+echo "dip_recovery_us = $&dip_recovery_us"
 .endc
 .end

@@ -12,9 +12,8 @@ vrdrl, and a unity-gain driver presents it on ``out`` as vrdrl - out = k (vs - v
 The core (one pixel, the sampler, the OTA, the clamp and the out driver) is drawn, and the column
 uses the drawn pixel for all sixteen rows. Unless a figure says otherwise it comes from the
 extracted core and pixels, with the column sink, the bias, the level shifters and the RDR drivers
-as schematics, at the corners of the specification: tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V,
-1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and
-capacitors low).
+as schematics. A real-number SystemVerilog model of the macro (``model/burstpixelcolumn.sv``) serves
+chip-level simulation.
 
 Pins
 ----
@@ -60,6 +59,36 @@ vrst and vrdrl are fixed levels that do not follow vdd. vrdrl = 2.2 V lies 0.45 
 node at 1 uA at ss_cold (2.65 V), and the column line at the reference sample stays at 0.87 V or
 more there, 0.37 V above the level down to which the column sink holds its current (swing bench,
 extracted core, in the run named under Characteristics).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdd and vrdrh
+     - 4.5 to 5.5 V
+   * - vddl
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - vrst
+     - 4.5 V
+   * - vrdrl
+     - 2.2 V
+   * - clk
+     - 10 MHz, the row timing below assumes it
+   * - Photocurrent of a pixel
+     - 1 pA to 1 uA, on a photodiode of 35 fF
+   * - Load on out
+     - up to 0.5 pF, switched on at valid's rise from either rail
+   * - Interval between bursts
+     - at least 5 ms where pixels sit near 1 pA (see Pixel recovery)
+
+The corners of every figure below are tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V, 1.62 V, -20 C,
+resistors and capacitors high) and ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and capacitors low).
 
 Operation
 ---------

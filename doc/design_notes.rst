@@ -208,3 +208,40 @@ the pixel alone and in the core (``signoff run signoff/core.toml``):
 
 Most of the coupling to vrst is the gate strap's own overlap with M1's source strip. rdr, the only
 net on this list that steps while the node holds its level, moves a 1 pA row by well under 1 mV.
+
+Supply dip during a burst
+-------------------------
+
+The bias start-up latch is cleared only while en is low, so a supply dip during a burst that stops
+the core but leaves the latch set would not be restarted until the next burst. We dropped vdd to
+levels between 0 and 4 V in 100 ns, held it for 1 us and brought it back in 100 ns, with en following
+vdd (by-hand ngspice runs of the bias bench's circuit at tt, ss_cold and ff_hot). The sink current was
+back within 5 % of its normal value at most 0.19 us after vdd returned, at every depth and corner.
+Holds of up to 10 ms and return ramps of up to 100 us recovered as well. The core comes back without
+the kick, because the NMOS gates keep their charge through the dip (vn is still about 0.53 V after
+1 us at 0 V), and because below the PMOS threshold the core pulls vp to ground, so the PMOS mirror is
+fully on when vdd returns. Only dips under about 0.5 V let the latch clear. The bias bench now dips
+vdd to 1 V, where the core current falls far below the sense threshold while the latch stays set,
+and the row dip_restart holds the recovery to 2 us.
+
+The stopped state itself is still stable. With vn forced to 0 V at full supply and the latch set,
+the core did not start within 2 ms at tt and ss_cold, and took 504 us at ff_hot. A disturbance that
+empties vn during a burst, rather than a supply dip, would therefore not be repaired until the next
+burst. No such disturbance is known, and the start-up was left as it is.
+
+Model fit at low photocurrent
+-----------------------------
+
+The first fit of the model (``signoff sim signoff/burstpixelcolumn.toml model --corner tt``) met its
+row with 5.3 mV, but gave a dark current of 0.41 pA at 25 C, far above the junction leakage of the
+sense node there. Two effects in the fit data bend the low end of the curve. Each row's sense node
+is pulled down by about 6.3 mV at tt when its sel rises (from the node's level before sel to its
+level at the signal sample). A row under about 100 pA cannot recover before s1 opens, while one above
+about 10 nA has recovered fully. The extracted wiring couplings onto the node account for well under
+1 mV of this, so most of it is the follower's own gate capacitance as its source is pulled down to
+carry the sink current. The kit's M1 also shows a smaller slope per decade below 10 pA (61 mV against
+90 mV in the middle of the range) even before sel rises. The source law with a constant n takes both
+into its dark current, which is therefore kept as a fitted parameter that stands for both. Its
+residual is a wave of about +-7 mV on the sense node, which the chain gain of 0.82 brings to 5 mV or
+less at the check photocurrents at every corner. The kick is in the fit because the fit reads the
+column's own sequence, so the model is only valid at the row timing of a 10 MHz clock.

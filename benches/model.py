@@ -1,0 +1,349 @@
+"""Model bench: fits the column model to the transistor column at one corner, then runs the model in Icarus
+against a second transistor run at photocurrents that the fit does not use.
+
+A command bench of signoff (benches/model.sp assembled with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, work in
+$SIGNOFF_DIR). With a folder of an earlier run as its argument, and SIGNOFF_CORNER and SIGNOFF_TEMP set as
+they were, it fits and checks again from that run's tables.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readout  # noqa: E402
+from readout import ReadoutError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "model.sp"
+MODEL_SOURCES = [ROOT / "model" / "burstpixelcolumn.sv", ROOT / "rtl" / "sequencer.sv", ROOT / "benches" / "model_tb.sv"]
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# the five photocurrents of the check, by label
+CHECK_LABELS = {3e-12: "3p", 50e-12: "50p", 2e-9: "2n", 70e-9: "70n", 600e-9: "600n"}
+
+
+# deck
+
+def photocurrents(deck_text):
+    """The fit set (.param iN=) and the check set (alterparam iN=) of the deck, sixteen each, in row order."""
+    sets = {}
+    for kind, pattern in (("fit", r"\.param\s+(.*)"), ("check", r"alterparam\s+(i\d+=\S+)")):
+        values = {}
+        for line in deck_text.splitlines():
+            match = re.match(pattern, line.strip())
+            if not match:
+                continue
+            for name, value in re.findall(r"\bi(\d+)=(\S+)", match.group(1)):
+                try:
+                    values[int(name)] = float(value)
+                except ValueError:
+                    raise ReadoutError(f"photocurrent i{name}={value} is not a plain number") from None
+        if sorted(values) != list(range(readout.ROWS)):
+            raise ReadoutError(f"the {kind} set names rows {sorted(values)}, not 0 to {readout.ROWS - 1}")
+        sets[kind] = [values[row] for row in range(readout.ROWS)]
+    return sets["fit"], sets["check"]
+
+
+def subcircuits(netlist_text):
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+
+
+def assemble(deck, header, netlist, root):
+    """The deck with its includes inlined, the listed cells' own files dropped (the netlist holds them),
+    $ROOT replaced, and the kit's header and the netlist put first."""
+    listed = subcircuits(Path(netlist).read_text())
+    body = []
+
+    def inline(path):
+        for line in Path(path).read_text().splitlines():
+            match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+            if not match:
+                body.append(line.replace("$ROOT", str(root)))
+                continue
+            target = (Path(path).parent / match.group(1).strip("\"'")).resolve()
+            if not target.is_file():
+                raise ReadoutError(f"{path}: no include {target}")
+            if subcircuits(target.read_text()) & listed:
+                continue
+            inline(target)
+
+    inline(deck)
+    title = body.pop(0)
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+# fits
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def source_law(current, vp, n, i_s, i_dark, ut):
+    """EKV source voltage of M1 with its gate fixed: V = VP - 2 n UT ln(exp(sqrt(I/IS)) - 1)."""
+    return vp - 2 * n * ut * math.log(math.expm1(math.sqrt((current + i_dark) / i_s)))
+
+
+def fit_line(x, y):
+    """Least-squares slope and intercept."""
+    if len(x) != len(y) or len(x) < 2:
+        raise ReadoutError("a line fit needs two or more pairs")
+    mean_x, mean_y = sum(x) / len(x), sum(y) / len(y)
+    spread = sum((a - mean_x) ** 2 for a in x)
+    if spread == 0:
+        raise ReadoutError("a line fit needs two different abscissae")
+    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def fit_source_law(currents, levels, ut):
+    """VP, n, IS and the dark current of the source law that best fit the sense-node levels. For given IS and
+    dark current the law is a line in VP and n, so a grid over the two logarithms, refined twice, finds them."""
+    if len(currents) != len(levels) or len(currents) < 5:
+        raise ReadoutError("the source-law fit needs five or more levels")
+
+    def solve(log_is, log_dark):
+        i_s, i_dark = 10 ** log_is, 10 ** log_dark
+        terms = [-2 * ut * math.log(math.expm1(math.sqrt((i + i_dark) / i_s))) for i in currents]
+        n, vp = fit_line(terms, levels)
+        error = sum((vp + n * t - v) ** 2 for t, v in zip(terms, levels))
+        return error, {"vp": vp, "n": n, "i_s": i_s, "i_dark": i_dark}
+
+    best = None
+    span_is, span_dark, centre = (-10.0, -3.0), (-17.0, -10.0), None
+    for steps in (0.1, 0.01, 0.001):
+        if centre:
+            span_is = (centre[0] - 10 * steps, centre[0] + 10 * steps)
+            span_dark = (centre[1] - 10 * steps, centre[1] + 10 * steps)
+        count_is = round((span_is[1] - span_is[0]) / steps)
+        count_dark = round((span_dark[1] - span_dark[0]) / steps)
+        for a in range(count_is + 1):
+            for b in range(count_dark + 1):
+                point = (span_is[0] + a * steps, max(-17.0, span_dark[0] + b * steps))
+                error, fitted = solve(*point)
+                if best is None or error < best[0]:
+                    best, centre = (error, fitted), point
+    fitted = best[1]
+    if fitted["n"] <= 0:
+        raise ReadoutError(f"the source-law fit gives a slope factor of {fitted['n']:.3g}")
+    return fitted
+
+
+def settle_time(time, values, start, stop, tolerance):
+    """Time from start after which the waveform stays within tolerance of its mean over the last fifth of
+    start to stop."""
+    final = readout.mean_between(time, values, stop - (stop - start) / 5, stop)
+    if final == 0:
+        raise ReadoutError("the settled value is zero")
+    last = start
+    for t, v in zip(time, values):
+        if start <= t <= stop and abs(v / final - 1) > tolerance:
+            last = t
+    return last - start
+
+
+# transistor runs
+
+def sense_levels(table, high):
+    """Each row's sense node at its signal sample and at its reference sample."""
+    levels = []
+    for row in range(readout.ROWS):
+        found = readout.sample_levels(table, high, f"pd{row}")
+        if len(found) != readout.ROWS:
+            raise ReadoutError(f"{len(found)} rdr strobes, not {readout.ROWS}")
+        levels.append(found[row])
+    return levels
+
+
+def corrected_levels(table, high):
+    rows = readout.samples(table, high)
+    if len(rows) != readout.ROWS:
+        raise ReadoutError(f"{len(rows)} valid windows, not {readout.ROWS}")
+    return rows
+
+
+def fit(table, currents, temp_c):
+    """Every parameter of the model from the fit run."""
+    high = readout.logic_level(table)
+    time = readout.column(table, "time")
+    vrdrl = readout.column(table, "vrdrl")[-1]
+    ut = thermal_voltage(temp_c)
+    levels = sense_levels(table, high)
+    rows = corrected_levels(table, high)
+
+    parameters = fit_source_law(currents, [signal for signal, _ in levels], ut)
+    slope, intercept = fit_line(currents, [reference - vrdrl for _, reference in levels])
+    parameters.update(vref=intercept, ron=-slope)
+    gain, offset = fit_line([signal - reference for signal, reference in levels], [row["corrected"] for row in rows])
+    parameters.update(gain=gain, voff=offset, temp_c=temp_c)
+
+    en = readout.crossings(time, readout.column(table, "en"), high / 2, True)
+    if len(en) != 1:
+        raise ReadoutError(f"en rises {len(en)} times")
+    supply = readout.column(table, "isupply")
+    parameters["tbias"] = settle_time(time, supply, en[0], en[0] + 1.95e-6, 0.05)
+    parameters["iactive"] = readout.active_current(table, high)
+    parameters["isleep"] = readout.mean_between(time, supply, time[-1] - 200e-9, time[-1])
+    return parameters, vrdrl
+
+
+def model_corrected(parameters, current, vrdrl):
+    """The model's vrdrl - out for one photocurrent, as model/burstpixelcolumn.sv computes it."""
+    p = parameters
+    signal = source_law(current, p["vp"], p["n"], p["i_s"], p["i_dark"], thermal_voltage(p["temp_c"]))
+    reference = vrdrl + p["vref"] - current * p["ron"]
+    return p["gain"] * (signal - reference) + p["voff"]
+
+
+# model in Icarus
+
+PARAMETER_NAMES = {"vp": "VP", "n": "N", "i_s": "IS", "i_dark": "IDARK", "temp_c": "TEMP_C", "vref": "VREF",
+                   "ron": "RON", "gain": "GAIN", "voff": "VOFF", "tbias": "TBIAS", "iactive": "IACTIVE",
+                   "isleep": "ISLEEP"}
+
+
+def parameter_list(parameters, corner):
+    lines = [f"// Generated by benches/model.py from the transistor column at {corner}."]
+    lines += [f"    .{PARAMETER_NAMES[key]}({parameters[key]:.9e})," for key in PARAMETER_NAMES]
+    lines[-1] = lines[-1].rstrip(",")
+    return "\n".join(lines) + "\n"
+
+
+def read_model_windows(text):
+    """The model testbench's valid windows: [(rise_s, fall_s, corrected_v)], and its wake edge."""
+    wake, windows = None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "wake_ns" and len(words) == 2:
+                wake = float(words[1]) * 1e-9
+            elif words[0] == "window" and len(words) == 9:
+                windows.append((float(words[2]) * 1e-9, float(words[4]) * 1e-9, float(words[6])))
+        except ValueError:
+            raise ReadoutError(f"model testbench: cannot read '{line}'") from None
+    if wake is None:
+        raise ReadoutError("model testbench: no wake edge")
+    if len(windows) != readout.ROWS:
+        raise ReadoutError(f"model testbench: {len(windows)} valid windows, not {readout.ROWS}")
+    return wake, windows
+
+
+def run_model(folder, parameters, corner, currents, vrdrl):
+    (folder / "model_parameters.svh").write_text(parameter_list(parameters, corner))
+    (folder / "model_stimulus.txt").write_text("\n".join(f"{v:.9e}" for v in [vrdrl] + currents) + "\n")
+    binary = folder / "model_tb.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)]
+                                 + [str(path) for path in MODEL_SOURCES], capture_output=True, text=True)
+    if compile_run.returncode:
+        raise ReadoutError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")
+    simulation = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+    (folder / "model_tb.log").write_text(simulation.stdout + simulation.stderr)
+    if simulation.returncode:
+        raise ReadoutError(f"vvp failed:\n{simulation.stdout}{simulation.stderr}")
+    return read_model_windows(simulation.stdout)
+
+
+# comparison
+
+def errors_by_label(currents, model, transistors):
+    """Worst absolute difference at each check photocurrent, over the rows that carry it."""
+    if not len(currents) == len(model) == len(transistors):
+        raise ReadoutError("model and transistors read different numbers of rows")
+    worst = {}
+    for current, a, b in zip(currents, model, transistors):
+        label = CHECK_LABELS.get(current)
+        if label is None:
+            raise ReadoutError(f"{current:.4g} A is not a check photocurrent")
+        worst[label] = max(worst.get(label, 0.0), abs(a - b))
+    missing = set(CHECK_LABELS.values()) - set(worst)
+    if missing:
+        raise ReadoutError(f"no row at {', '.join(sorted(missing))}")
+    return worst
+
+
+def bench(folder, corner, temp_c, deck_text):
+    fit_currents, check_currents = photocurrents(deck_text)
+    fit_table = readout.read_table(folder / "model_fit.dat")
+    check_table = readout.read_table(folder / "model_check.dat")
+    parameters, vrdrl = fit(fit_table, fit_currents, temp_c)
+
+    fit_rows = corrected_levels(fit_table, readout.logic_level(fit_table))
+    fit_errors = [model_corrected(parameters, i, vrdrl) - row["corrected"] for i, row in zip(fit_currents, fit_rows)]
+
+    high = readout.logic_level(check_table)
+    check_rows = corrected_levels(check_table, high)
+    wake, windows = run_model(folder, parameters, corner, check_currents, vrdrl)
+    for current, window in zip(check_currents, windows):
+        if abs(window[2] - model_corrected(parameters, current, vrdrl)) > 1e-5:
+            raise ReadoutError(f"the model in Icarus reads {window[2]:.6f} V at {current:.3g} A, its equations "
+                               f"{model_corrected(parameters, current, vrdrl):.6f} V")
+    worst = errors_by_label(check_currents, [w[2] for w in windows], [row["corrected"] for row in check_rows])
+
+    time = readout.column(check_table, "time")
+    wake_edges = readout.crossings(time, readout.column(check_table, "wake_req"), high / 2, True)
+    if len(wake_edges) != 1:
+        raise ReadoutError(f"wake_req rises {len(wake_edges)} times")
+    first = check_rows[0]["rise"] - wake_edges[0]
+    model_first = windows[0][0] - wake
+    starts = [row["rise"] for row in check_rows]
+
+    figures = [("max_error_mv", 1000 * max(worst.values()))]
+    figures += [(f"error_{label}_mv", 1000 * worst[label]) for label in CHECK_LABELS.values()]
+    figures += [("fit_max_error_mv", 1000 * max(map(abs, fit_errors))),
+                ("vp_v", parameters["vp"]), ("n", parameters["n"]), ("is_na", 1e9 * parameters["i_s"]),
+                ("idark_fa", 1e15 * parameters["i_dark"]), ("vref_mv", 1000 * parameters["vref"]),
+                ("ron_kohm", 1e-3 * parameters["ron"]), ("gain", parameters["gain"]),
+                ("voff_mv", 1000 * parameters["voff"]), ("tbias_us", 1e6 * parameters["tbias"]),
+                ("active_ua", 1e6 * parameters["iactive"]), ("sleep_na", 1e9 * parameters["isleep"]),
+                ("first_valid_us", 1e6 * first), ("wake_error_ns", 1e9 * abs(model_first - first)),
+                ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:])))]
+    return figures
+
+
+def simulate(folder):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ReadoutError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    deck = folder / "model.sp"
+    deck.write_text(assemble(DECK, header, netlist, ROOT))
+    for table in ("model_fit.dat", "model_check.dat"):
+        (folder / table).unlink(missing_ok=True)
+    with open(folder / "model_run.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if run.returncode:
+        raise ReadoutError(f"ngspice exited with {run.returncode}, see {folder / 'model_run.log'}")
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: model.py [FOLDER of an earlier run]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        print(f"model: no folder {folder}", file=sys.stderr)
+        return 2
+    corner, temperature = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+    if not corner or not temperature:
+        print("model: SIGNOFF_CORNER and SIGNOFF_TEMP must be set", file=sys.stderr)
+        return 2
+    try:
+        temp_c = float(temperature)
+        if len(argv) == 1:
+            simulate(folder)
+        figures = bench(folder, corner, temp_c, DECK.read_text())
+    except (ReadoutError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

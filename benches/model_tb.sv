@@ -1,0 +1,57 @@
+// Model bench's Icarus testbench: one burst of the model with fitted parameters, printing each valid window
+`timescale 1ns / 1ps
+
+module model_tb;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic wake_req = 1'b0;
+  real  iph[16];
+  real  vrdrl;
+  real  out, idd;
+  logic valid, busy;
+
+  // The parameter list is written by the model bench from its fit.
+  burstpixelcolumn #(
+`include "model_parameters.svh"
+  ) column (
+      .*
+  );
+
+  // Same clock, reset and request as the transistor column's fixture
+  always #50 clk = ~clk;
+
+  initial begin
+    int   file, count;
+    real  value;
+
+    file = $fopen("model_stimulus.txt", "r");
+    if (file == 0) $fatal(1, "model_tb: no model_stimulus.txt");
+    count = $fscanf(file, "%f", value);
+    if (count != 1) $fatal(1, "model_tb: no vrdrl in model_stimulus.txt");
+    vrdrl = value;
+    for (int row = 0; row < 16; row++) begin
+      count = $fscanf(file, "%f", value);
+      if (count != 1) $fatal(1, "model_tb: no photocurrent for row %0d", row);
+      iph[row] = value;
+    end
+    $fclose(file);
+
+    #300 rst_n = 1'b1;
+    #700 wake_req = 1'b1;
+    $display("wake_ns %0.3f", $realtime);
+    #1000 wake_req = 1'b0;
+    #32000 $display("end busy %0d", busy);
+    $finish;
+  end
+
+  // Valid windows
+  realtime rise;
+
+  always @(posedge valid) rise = $realtime;
+
+  always @(negedge valid)
+    if (rst_n) $display("window rise_ns %0.3f fall_ns %0.3f corrected %0.9f idd %0.6e",
+                        rise, $realtime, vrdrl - out, idd);
+
+endmodule

@@ -1,0 +1,131 @@
+// Real-number model of the burst pixel column for chip-level simulation. The sequencer inside is
+// the RTL itself, so every strobe and valid window is cycle-exact. Each row's signal sample is
+// the sense node given by the EKV source law of the reset transistor M1, its reference sample is
+// vrdrl less the photocurrent times M1's on-resistance, and the readout chain scales their
+// difference onto out. The parameters default to the typical corner, as the model bench fitted them
+// there (datasheet, Model); the bench refits them at each corner from the transistor column.
+`timescale 1ns / 1ps
+
+module burstpixelcolumn #(
+    // sense node at the signal sample
+    parameter real VP      = 2.8908,     // pinch-off voltage of M1 with its gate at vrst (V)
+    parameter real N       = 1.3814,     // slope factor of M1
+    parameter real IS      = 115.08e-9,  // specific current of M1 (A)
+    parameter real IDARK   = 0.409e-12,  // sense-node leakage, and the bend of M1's slope at low current (A)
+    parameter real TEMP_C  = 25.0,       // temperature of the fit (C)
+
+    // sense node at the reference sample
+    parameter real VREF    = -0.05e-3,   // offset from vrdrl with no photocurrent (V)
+    parameter real RON     = 54.46e3,    // on-resistance of M1 with RDR low (ohm)
+
+    // readout chain, corrected = GAIN (signal - reference) + VOFF
+    parameter real GAIN    = 0.81792,
+    parameter real VOFF    = 21.08e-3,   // (V)
+
+    // wake and supply
+    parameter real TBIAS   = 0.262e-6,   // en to a settled readout current (s)
+    parameter real IACTIVE = 70.40e-6,   // mean 5 V current while en is high (A)
+    parameter real ISLEEP  = 9.29e-9     // 5 V current after the burst (A)
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic wake_req,
+    input  real  iph[16],    // photocurrent of each row (A)
+    input  real  vrdrl,      // RDR low level and clamp reference (V)
+    output real  out,
+    output logic valid,
+    output logic busy,
+    output real  idd         // current drawn from the 5 V supplies, photocurrents excluded (A)
+);
+
+  localparam real Boltzmann = 1.380649e-23;
+  localparam real Charge = 1.602176634e-19;
+  localparam real ThermalVoltage = Boltzmann * (TEMP_C + 273.15) / Charge;
+
+  // Pixel and chain laws
+  function automatic real sense_signal(input real photocurrent);
+    real root;
+    root = $sqrt((photocurrent + IDARK) / IS);
+    return VP - 2.0 * N * ThermalVoltage * $ln($exp(root) - 1.0);
+  endfunction
+
+  function automatic real sense_reference(input real photocurrent, input real low);
+    return low + VREF - photocurrent * RON;
+  endfunction
+
+  // vrdrl - out, the column's corrected output
+  function automatic real corrected(input real signal, input real reference);
+    return GAIN * (signal - reference) + VOFF;
+  endfunction
+
+  // Sequencer
+  logic        en, rdr, s1, s2, rs, rr, rz, cl;
+  logic [15:0] sel;
+
+  sequencer sequencer (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .wake_req(wake_req),
+      .en      (en),
+      .sel     (sel),
+      .rdr     (rdr),
+      .s1      (s1),
+      .s2      (s2),
+      .rs      (rs),
+      .rr      (rr),
+      .rz      (rz),
+      .cl      (cl),
+      .valid   (valid),
+      .busy    (busy)
+  );
+
+  // Supply current
+  assign idd = en ? IACTIVE : ISLEEP;
+
+  // Bias start-up
+  // A row sampled before the readout current has settled reads wrong on the transistors, which
+  // only happens with a clock well above 10 MHz. The model then reports it and outputs vrdrl.
+  realtime en_rise;
+
+  always @(posedge en) en_rise = $realtime;
+
+  function automatic logic settled();
+    return en && ($realtime - en_rise) >= TBIAS * 1.0e9;
+  endfunction
+
+  // Samples
+  // The signal is taken as s1 opens and the reference as s2 opens, each with the photocurrent
+  // of that moment. sel is still high when s2 opens.
+  real    signal_sample, reference_sample, difference;
+  logic   sampled_early;
+  integer row;
+
+  always @(negedge s1) begin
+    sampled_early = !settled();
+    signal_sample = sense_signal(iph[row_of(sel)]);
+  end
+
+  always @(negedge s2) begin
+    if (sel != '0) begin
+      row = row_of(sel);
+      reference_sample = sense_reference(iph[row], vrdrl);
+      difference = corrected(signal_sample, reference_sample);
+      if (sampled_early) begin
+        $warning("burstpixelcolumn: row %0d sampled %0.3f us after en, before the bias settled",
+                 row, ($realtime - en_rise) * 1.0e-3);
+        difference = 0.0;
+      end
+    end
+  end
+
+  // The clamp's difference reaches out when rr closes, and out floats, holding its level, in sleep.
+  initial out = 0.0;
+
+  always @(posedge rr) out = vrdrl - difference;
+
+  function automatic integer row_of(input logic [15:0] select);
+    for (int k = 0; k < 16; k++) if (select[k]) return k;
+    return 0;
+  endfunction
+
+endmodule

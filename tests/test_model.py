@@ -1,0 +1,170 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model  # noqa: E402
+from readout import ReadoutError  # noqa: E402
+
+UT = model.thermal_voltage(25.0)
+FIT_CURRENTS = [10 ** (-12 + 0.4 * k) for k in range(16)]
+KNOWN = {"vp": 3.05, "n": 1.32, "i_s": 3.0e-7, "i_dark": 4.0e-13}
+
+
+def law_levels(parameters=KNOWN, currents=FIT_CURRENTS):
+    return [model.source_law(i, parameters["vp"], parameters["n"], parameters["i_s"], parameters["i_dark"], UT)
+            for i in currents]
+
+
+class SourceLaw(unittest.TestCase):
+    def test_weak_inversion_slope(self):
+        # n UT ln 10 per decade well below IS
+        step = model.source_law(1e-12, 3.0, 1.3, 1e-6, 0.0, UT) - model.source_law(1e-11, 3.0, 1.3, 1e-6, 0.0, UT)
+        self.assertAlmostEqual(step, 1.3 * UT * math.log(10), delta=1e-4)
+
+    def test_strong_inversion_bends(self):
+        # far above IS the source follows the square root, so a decade moves it much more than n UT ln 10
+        step = model.source_law(1e-5, 3.0, 1.3, 1e-7, 0.0, UT) - model.source_law(1e-4, 3.0, 1.3, 1e-7, 0.0, UT)
+        self.assertGreater(step, 3 * 1.3 * UT * math.log(10))
+
+    def test_fit_recovers_known_parameters(self):
+        fitted = model.fit_source_law(FIT_CURRENTS, law_levels(), UT)
+        self.assertAlmostEqual(fitted["vp"], KNOWN["vp"], delta=2e-3)
+        self.assertAlmostEqual(fitted["n"], KNOWN["n"], delta=0.01)
+        self.assertAlmostEqual(math.log10(fitted["i_s"]), math.log10(KNOWN["i_s"]), delta=0.02)
+        self.assertAlmostEqual(math.log10(fitted["i_dark"]), math.log10(KNOWN["i_dark"]), delta=0.05)
+
+    def test_fit_with_no_dark_current(self):
+        levels = law_levels(dict(KNOWN, i_dark=0.0))
+        fitted = model.fit_source_law(FIT_CURRENTS, levels, UT)
+        # below a few percent of the dimmest point a dark current can't be told from none
+        self.assertLess(fitted["i_dark"], 5e-14)
+        self.assertAlmostEqual(fitted["n"], KNOWN["n"], delta=0.01)
+
+    def test_rising_levels_fail(self):
+        # a sense node that rises with the photocurrent has no positive slope factor
+        with self.assertRaises(ReadoutError):
+            model.fit_source_law(FIT_CURRENTS, [-v for v in law_levels()], UT)
+
+    def test_too_few_levels_fail(self):
+        with self.assertRaises(ReadoutError):
+            model.fit_source_law(FIT_CURRENTS[:4], law_levels()[:4], UT)
+
+
+class Line(unittest.TestCase):
+    def test_known_line_either_order(self):
+        x, y = [1.0, 2.0, 4.0], [-1.0, -4.0, -10.0]
+        for pair in (model.fit_line(x, y), model.fit_line(x[::-1], y[::-1])):
+            self.assertAlmostEqual(pair[0], -3.0, places=9)
+            self.assertAlmostEqual(pair[1], 2.0, places=9)
+
+    def test_degenerate_fails(self):
+        with self.assertRaises(ReadoutError):
+            model.fit_line([1.0, 1.0], [2.0, 3.0])
+        with self.assertRaises(ReadoutError):
+            model.fit_line([1.0], [2.0])
+
+
+class SettleTime(unittest.TestCase):
+    def test_exponential(self):
+        # 5 % of a first-order step is reached at tau ln 20
+        tau, step = 100e-9, 1e-9
+        time = [k * step for k in range(3001)]
+        values = [1 - math.exp(-t / tau) + 1e-12 for t in time]
+        self.assertAlmostEqual(model.settle_time(time, values, 0.0, 3e-6, 0.05), tau * math.log(20), delta=2e-9)
+
+    def test_overshoot_counts(self):
+        time = [k * 1e-9 for k in range(2001)]
+        values = [1.2 if 300e-9 <= t < 500e-9 else 1.0 for t in time]
+        self.assertAlmostEqual(model.settle_time(time, values, 0.0, 2e-6, 0.05), 499e-9, delta=1.5e-9)
+
+
+class Comparison(unittest.TestCase):
+    def test_worst_of_each_label_either_order(self):
+        currents = [3e-12, 50e-12, 2e-9, 70e-9, 600e-9, 3e-12]
+        transistors = [1.0, 0.9, 0.8, 0.7, 0.6, 1.0]
+        model_a = [1.002, 0.9, 0.8, 0.7, 0.6, 1.007]
+        model_b = [1.007, 0.9, 0.8, 0.7, 0.6, 1.002]
+        for reading in (model_a, model_b):
+            worst = model.errors_by_label(currents, reading, transistors)
+            self.assertAlmostEqual(worst["3p"], 0.007, delta=1e-9)
+            self.assertAlmostEqual(worst["600n"], 0.0, delta=1e-9)
+
+    def test_sign_does_not_hide_an_error(self):
+        worst = model.errors_by_label([3e-12, 50e-12, 2e-9, 70e-9, 600e-9], [1, 1, 1, 1, 0.99], [1, 1, 1, 1, 1])
+        self.assertAlmostEqual(worst["600n"], 0.01, delta=1e-9)
+
+    def test_missing_or_unknown_photocurrent_fails(self):
+        with self.assertRaises(ReadoutError):
+            model.errors_by_label([3e-12, 50e-12, 2e-9, 70e-9], [1] * 4, [1] * 4)
+        with self.assertRaises(ReadoutError):
+            model.errors_by_label([3e-12, 50e-12, 2e-9, 70e-9, 600e-9, 1e-9], [1] * 6, [1] * 6)
+        with self.assertRaises(ReadoutError):
+            model.errors_by_label([3e-12, 50e-12], [1, 1, 1], [1, 1])
+
+    def test_corrected_falls_with_photocurrent(self):
+        parameters = dict(KNOWN, temp_c=25.0, vref=-0.01, ron=2e4, gain=0.95, voff=0.1)
+        dim = model.model_corrected(parameters, 1e-12, 2.2)
+        bright = model.model_corrected(parameters, 1e-6, 2.2)
+        self.assertGreater(dim - bright, 0.2)
+
+
+class Testbench(unittest.TestCase):
+    def text(self, count=16):
+        lines = ["wake_ns 1000.000"]
+        lines += [f"window rise_ns {4350 + 1800 * k:.3f} fall_ns {4650 + 1800 * k:.3f} corrected {0.9 - 0.01 * k:.9f} "
+                  "idd 7.0e-05" for k in range(count)]
+        return "\n".join(lines + ["end busy 0"])
+
+    def test_reads_windows(self):
+        wake, windows = model.read_model_windows(self.text())
+        self.assertAlmostEqual(wake, 1e-6)
+        self.assertAlmostEqual(windows[1][0], 6.15e-6)
+        self.assertAlmostEqual(windows[15][2], 0.75)
+
+    def test_short_or_garbled_fails(self):
+        with self.assertRaises(ReadoutError):
+            model.read_model_windows(self.text(15))
+        with self.assertRaises(ReadoutError):
+            model.read_model_windows(self.text().replace("corrected 0.9", "corrected x0.9"))
+        with self.assertRaises(ReadoutError):
+            model.read_model_windows(self.text().replace("wake_ns 1000.000", ""))
+
+
+class Deck(unittest.TestCase):
+    def test_photocurrents(self):
+        fit, check = model.photocurrents(model.DECK.read_text())
+        self.assertEqual(len(fit), 16)
+        self.assertAlmostEqual(fit[15], 1e-6)
+        self.assertEqual(sorted(set(check)), sorted(model.CHECK_LABELS))
+        self.assertTrue(set(fit).isdisjoint(check))
+
+    def test_garbled_photocurrent_fails(self):
+        text = model.DECK.read_text().replace("alterparam i3=70e-9", "alterparam i3=70n")
+        with self.assertRaises(ReadoutError):
+            model.photocurrents(text)
+        text = model.DECK.read_text().replace("alterparam i3=70e-9", "")
+        with self.assertRaises(ReadoutError):
+            model.photocurrents(text)
+
+    def test_assemble_drops_listed_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "cell.sp").write_text("* cell\n.subckt cell a b\nR1 a b 1k\n.ends cell\n")
+            (folder / "wiring.sp").write_text("* wiring\nX1 n1 n2 cell\nA1 x y m\n.model m d_cosim simulation=\"$ROOT/lib.so\"\n")
+            (folder / "deck.sp").write_text("* title\n.include cell.sp\n.include wiring.sp\n.end\n")
+            (folder / "netlist.spice").write_text(".subckt CELL a b\nR1 a b 2k\n.ends\n")
+            text = model.assemble(folder / "deck.sp", "/kit/header.spice", folder / "netlist.spice", Path("/project"))
+            lines = text.splitlines()
+            self.assertEqual(lines[:3], ["* title", ".include /kit/header.spice", f".include {folder / 'netlist.spice'}"])
+            self.assertNotIn("R1 a b 1k", text)
+            self.assertIn('simulation="/project/lib.so"', text)
+            (folder / "deck.sp").write_text("* title\n.include missing.sp\n.end\n")
+            with self.assertRaises(ReadoutError):
+                model.assemble(folder / "deck.sp", "/kit/header.spice", folder / "netlist.spice", Path("/project"))
+
+
+if __name__ == "__main__":
+    unittest.main()
