@@ -34,7 +34,7 @@ SYNTH_SCRIPT := \
 	tee -o $(BUILD)/sequencer_gates.stat stat -liberty $(LIBERTY); \
 	write_json $(BUILD)/sequencer_gates.json
 
-.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk model logic flow
+.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk model logic flow noise
 
 all: cosim gates gds
 
@@ -113,7 +113,7 @@ CORNER_ff := ff_hot
 CORNER_NAME = $(or $(CORNER_$(CORNER)),$(CORNER))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-column wake swing bias ota powerdown cosim_walk model: all
+column wake swing bias ota powerdown cosim_walk model noise: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME)
 
 # the sequencer's own bench and reset test in Icarus, around the model
