@@ -4,7 +4,7 @@ Budgets
 The plan's estimates are replaced here by simulated values. Unless a figure says otherwise it comes
 from the drawn core and pixels from extraction, with the column sink, the bias, the level shifters
 and the RDR drivers as schematics, in ``.ci/run`` (``make check``) on a clean clone of commit
-4b1c18a.
+4b1c18a. The run of commit 0c02f41 repeated every figure of this page to the precision given.
 
 Levels and swing
 ----------------
@@ -161,65 +161,75 @@ co-simulated sequencer, so it shows every shifter flipping too.
      - 8.13
 
 Every row that these benches print (swing, load_error, ota_phase_margin, bias_start_up, sink_step
-and slow_ramp) is met at every crossing, so no case was added. The lowest swing, 400 mV, is at
+and slow_ramp) is met at every crossing, so no case was added. ``make crossings`` on the clean clone
+of commit 0c02f41, whose bias bench also dips vdd to 1 V for 1 us, gave the same figures and a dip
+recovery of 0.16 to 0.18 us (dip_restart, at most 2 us). The lowest swing, 400 mV, is at
 ss_rc_low, 7 mV below ss_cold.
 
 CI cost
 -------
 
-One ``.ci/run`` (``make check``) on a clean clone of commit 4b1c18a with an empty HOME took
-12 min 34 s of wall time on 8 cores and 92.5 CPU minutes. The same run at commit 38952c8, whose
-layout script draws the same GDS, took 12 min 52 s and gave identical figures. At commit 325e841, where the OTA bench loads the bias
-with the column sink instead of a held node, a clean clone with an empty HOME and no locked files
-beside it (so the lock check was not applicable) took 12 min 9 s, with the same figures to the
-precision given here. Building the co-simulation library,
-synthesising the sequencer, drawing the core and the own tests take well under a minute of it, and
-``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core's swing row at three corners and
-its layout fault) about 30 s. The minutes a run below are the time from each run's deck to its last
-table in that run's folders, with eight runs sharing the cores.
+One ``.ci/run`` (``make check``) on a clean clone of commit 0c02f41 with an empty HOME and the
+locked files beside it took 18 min 15 s of wall time on 8 cores and 112.5 CPU minutes, and gave the
+same transistor figures as the earlier run of commit 4b1c18a (12 min 34 s, 92.5 CPU minutes), to the
+precision given here. Building the co-simulation library, synthesising the sequencer, drawing the
+core and the own tests take well under a minute of it, and ``signoff run signoff/core.toml`` (DRC,
+LVS, extraction, the core's swing row at three corners and its layout fault) about 30 s. The minutes
+a run below are the time from each run's deck to its last file in that run's folder, with eight runs
+sharing the cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes a run, about
+     - minutes a run, about
      - CPU minutes
    * - mc (6 samples at 3 corners, three transients each)
      - 18
-     - 3.7
-     - 67
+     - 4.0
+     - 72
    * - column (3 corners, three transients each)
      - 3
      - 3.8
      - 11
    * - wake (3 corners, three transients each)
      - 3
-     - 3.9
+     - 4.0
      - 12
+   * - model (3 corners, two transients of the column and one Icarus run each)
+     - 3
+     - 2.9
+     - 9
    * - swing (3 corners, three transients each)
      - 3
      - 0.3
      - 1
    * - powerdown (ff_hot)
      - 1
-     - 0.4
-     - 0.4
-   * - bias, ota, cosim_walk (3 corners each, cosim_walk at tt)
-     - 7
-     - under 0.1
-     - 0.2
-   * - fault phase (ota_phase_margin.patch with the OTA redrawn, OTA bench at 3 corners)
+     - 0.5
+     - 0.5
+   * - flow (sequencer through OpenROAD-flow-scripts on 2 cores)
+     - 1
+     - 1.5
      - 3
+   * - bias, ota, cosim_walk, logic (3 corners each, cosim_walk and logic at tt)
+     - 8
      - under 0.1
-     - 0.1
+     - 0.3
+   * - faults (bias_resistor_length.patch: model bench at tt; ota_phase_margin.patch with the OTA
+       redrawn: OTA bench at 3 corners; sequencer_settle_count.patch: logic bench)
+     - 5
+     - up to 3
+     - 3.5
    * - core.toml (swing at 3 corners, DRC, LVS, extraction, driver_enable_open.patch)
      - 3
      - 0.3
      - 1.5
 
-The mc bench is three quarters of the cost. Extraction made no run noticeably slower than on the
-schematic (mc was estimated at 3.5 CPU minutes a run before the core was drawn). The wake bench has grown by
-its third transient at 1 pA. CI stays under its 30-minute aim on 8 cores. On 2 cores the same runs
-would take about 50 minutes, so mc transients, which already end once row 15's window has closed,
-are the first place to shorten if needed, never its samples.
+The mc bench is still about two thirds of the cost. The model, flow and logic benches and the two
+new faults added about 6 minutes of wall time, mainly the model bench at three corners and its
+fault at tt, which rerun the whole column. CI stays under its 30-minute aim on 8 cores. On 2 cores
+the same runs would take about an hour, so mc transients, which already end once row 15's window
+has closed, are the first place to shorten if needed, never its samples. The noise bench (``make
+noise``, about 10 s a corner) has no row and runs outside CI.

@@ -143,94 +143,302 @@ and each further one 18 cycles later.
 Characteristics
 ---------------
 
+Minimum and maximum are taken over tt, ss_cold and ff_hot, with the corner that gives them. The
+source says what was simulated. "Extracted" is the drawn core and the sixteen drawn pixels from
+their extraction, with the column sink, bias, level shifters and RDR drivers as schematics.
+"Schematic" is the bias and the sink alone. Every figure comes from ``.ci/run`` (``make check``) on
+a clean clone of commit 0c02f41 with an empty HOME and the locked files beside it, except the noise
+estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone.
+
 .. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 12 14 19
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Corrected swing, 1 pA to 1 uA (mV)
+     - 407 (ss_cold)
+     - 455
+     - 504 (ff_hot)
+     - at least 250
+     - extracted, swing bench
+   * - Residual FPN, worst of 1 pA, 1 nA and 1 uA and of 6 samples (% of swing)
+     - 0.30 (ff_hot)
+     - 0.33
+     - 0.37 (ss_cold)
+     - at most 1.5 (0.6 stretch)
+     - extracted, mc bench
+   * - FPN reduction, least of 1 pA, 1 nA and 1 uA and of 6 samples (%)
+     - 85.9 (ff_hot)
+     - 86.2
+     - 86.2 (tt)
+     - at least 75
+     - extracted, mc bench
+   * - Temporal noise of one corrected sample, estimate (mV rms)
+     - 0.76 (ss_cold, 1 uA)
+     - 0.87
+     - 0.99 (ff_hot, 1 nA)
+     -
+     - extracted core with schematic sink and bias, noise bench
+   * - Wake request edge to first valid sample (us)
+     - 4.35
+     - 4.35
+     - 4.35
+     - at most 5
+     - extracted, wake bench
+   * - Interval of further valid samples (us)
+     - 1.80
+     - 1.80
+     - 1.80
+     - at most 2
+     - extracted, wake bench
+   * - Bias start-up to 95 %, power-down release or supply ramp (us)
+     - 0.20 (ff_hot)
+     - 0.22
+     - 0.23 (ss_cold)
+     - at most 2
+     - schematic, bias bench
+   * - Sink current back within 5 % after a 1 us dip of vdd to 1 V with en high (us)
+     - 0.155 (ff_hot)
+     - 0.176
+     - 0.19 (ss_cold)
+     - at most 2
+     - schematic, bias bench
+   * - Column sink current (uA)
+     - 6.1 (ss_cold)
+     - 8.0
+     - 11.3 (ff_hot)
+     -
+     - schematic, bias bench
+   * - Active current of vdd, vrdrh, vrdrl and vrst, photocurrent excluded (uA)
+     - 50.7 (ss_cold)
+     - 70.4
+     - 99.2 (ff_hot)
+     - at most 80 at tt
+     - extracted, column bench
+   * - Power-down current, all five supplies, dark, clock stopped (nA)
+     -
+     -
+     - 16.8 (ff_hot)
+     - at most 200 at ff_hot
+     - extracted readout, sequencer as kit cells on transistors, powerdown bench
+   * - Phase margin, worst of the OTA (clamp load, ota_in at 0.8 and 2.2 V) and the out driver
+       (0.5 pF and no load, input at 1.15 and 2.35 V) (deg)
+     - 78.1 (ff_hot)
+     - 78.1
+     - 79.6 (ss_cold)
+     - at least 55
+     - extracted OTA, schematic bias, ota bench
+   * - Unity-gain frequency, OTA with the clamp load (MHz)
+     - 9.1 (ss_cold)
+     - 11.3
+     - 14.1 (ff_hot)
+     -
+     - as above
+   * - Unity-gain frequency, out driver with 0.5 pF (MHz)
+     - 11.0 (ss_cold)
+     - 13.5
+     - 17.0 (ff_hot)
+     -
+     - as above
+   * - out with 0.5 pF switched on at valid's rise from either rail, against no load, 20 ns
+       before valid falls (mV)
+     - 0.010 (tt)
+     - 0.010
+     - 0.026 (ff_hot)
+     - at most 1
+     - extracted, swing bench
+   * - Row 0 against row 15 at equal photocurrent, worst of 1 nA (capacitors from either rail)
+       and 1 pA (mV)
+     - 0.27 (tt)
+     - 0.27
+     - 0.68 (ss_cold)
+     - at most 2
+     - extracted, wake bench
+   * - Model against transistors, worst of the five check photocurrents (mV)
+     - 4.1 (ff_hot)
+     - 5.3
+     - 5.3 (tt)
+     - at most 10
+     - model against extracted, model bench
+
+Where tt is itself the extreme, the minimum or maximum repeats its value. The active current at ss_cold and ff_hot, the sink current, the unity-gain frequencies and the noise
+estimate are read from the logs of their benches in the same run; every other figure is in its row
+table. The temporal-noise estimate is about 0.19 % of the corrected swing at tt, against a residual
+FPN of 0.33 %, so the fixed pattern is still the larger error of a single corrected sample. The drawn core is
+64.9 x 143.4 um, with the pixel at a 15 um pitch.
+
+.. image:: transfer.png
+
+The corrected output of every row against its photocurrent at the three corners, from the model
+bench's two runs of the extracted column (points used by the fit and the five check photocurrents),
+with the fitted model as a line.
+
+.. image:: fpn.png
+
+Each pixel's deviation from the column mean before correction (the signal sample held on Cs) and
+after it (vrdrl - out), in the first mismatch sample at tt.
+
+.. image:: burst.png
+
+One burst of the column bench at tt: out, and below it wake_req, busy and valid. out is first set to
+vrdrl by the clamp while the bias settles, and each valid window then carries one row, from 1 pA in
+row 0 to 1 uA in row 15.
+
+.. image:: core.png
+
+The drawn core, pixel at the top, then the sampler, the OTA, the clamp and the out driver.
+
+Temporal noise
+--------------
+
+A corrected sample carries about 0.87 mV rms of temporal noise at tt, 0.78 mV at ss_cold and
+0.99 mV at ff_hot, nearly the same from 1 pA to 1 uA. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the figure is an estimate from ``.noise`` runs of the extracted
+core with the sink and bias. Each run holds the switch drives of one instant that fixes part of a
+sample (s1, s2 and cl opening, and a consumer's sample of out as valid falls). Noise that two of
+these samples share cancels below about 1/(400 ns) and 1/(1 us). The kit's 5 V NMOS gives wrong
+thermal noise in ``.noise`` when it is fully on, in triode or weakly inverted, so the bench takes the
+thermal noise of M1, the select device, the switches and the sink enable out of the summary and puts
+in 4kT/R from each device's operating point (2qI for M1 in its log state).
+
+The largest parts at tt are the flicker noise of the small pixel follower that the double sampling
+leaves (0.51 mV), bias-cell noise that the sink carries onto the column line (0.39 mV), the out
+driver (0.36 mV) and the OTA buffer, which is sampled twice (0.33 mV). The sense node adds 0.25 mV.
+The estimate includes thermal, shot and flicker noise of every transistor and poly resistor in the
+pixel, sink, bias, sampler, OTA, clamp and out driver, with 0.5 pF on out. It leaves out the level
+shifters, the RDR drivers, the supplies and the consumer's own sampling switch.
+
+Model
+-----
+
+``model/burstpixelcolumn.sv`` is a real-number SystemVerilog model of the macro for chip-level
+simulation. It runs in Icarus Verilog 13 (``-g2012``), and Verilator 5 reads it without error
+(``--lint-only --timing``). It holds the sequencer RTL
+itself, so every strobe and valid window is cycle-exact, and reduces the analog chain to its
+transfer. Its pins are those of the macro, with each row's photocurrent as a real input
+``iph[0:15]`` (A), vrdrl as a real input, out as a real output and ``idd``, the current drawn from
+the 5 V supplies, as a real output.
+
+Each row's signal sample is the sense node given by the EKV source law of M1 with its gate at vrst,
+
+    V_S = VP - 2 N UT ln(exp(sqrt((I + IDARK) / IS)) - 1),
+
+taken as s1 opens. The reference sample, taken as s2 opens, is
+
+    V_R = vrdrl + VREF - I RON,
+
+and out is set as rr closes to
+
+    out = vrdrl - (GAIN (V_S - V_R) + VOFF).
+
+idd is IACTIVE while en is high and ISLEEP otherwise. A row sampled less than TBIAS after en rises,
+which happens only with a clock well above 10 MHz, gives a warning and outputs vrdrl. out keeps its
+last level in sleep, where the macro's out floats.
+
+The parameters are fitted at each corner by the model bench (``make model CORNER=tt|ss|ff``, and
+``signoff run`` at every corner), a command bench that simulates the whole column on its extracted
+cells with the co-simulated sequencer. Its first run reads sixteen rows from 1 pA to 1 uA in
+0.4-decade steps. The source law is fitted to the sense node at each row's signal sample, the
+reference line to the sense node at its reference sample and the chain to the corrected outputs, so
+the fit follows the column's own read sequence, and the 6 mV that each dim row's sense node loses
+when its sel rises is in the data. TBIAS is the time from en until the 5 V current stays within 5 % of
+its level at the end of the 2 us settling period, IACTIVE the mean 5 V current from en rising to en
+falling, and ISLEEP the 5 V current about 1 us after en falls. The second run reads 3 pA, 50 pA, 2 nA, 70 nA and 600 nA, which the
+fit does not use, each in three row positions (3 pA in four). The bench then runs the model in
+Icarus with the fitted parameters over the same burst and prints the worst difference of vrdrl - out
+at each check photocurrent. The module's defaults are the tt fit.
+
+.. list-table:: Fitted parameters and agreement, model bench in the run named under Characteristics
    :header-rows: 1
 
    * - Parameter
      - tt
      - ss_cold
      - ff_hot
-     - Limit
-   * - Corrected swing, 1 pA to 1 uA
-     - 455 mV
-     - 407 mV
-     - 504 mV
-     - at least 250 mV
-   * - Residual FPN, worst of 1 pA, 1 nA and 1 uA, worst of 6 samples
-     - 0.33 %
-     - 0.37 %
-     - 0.30 %
-     - at most 1.5 % (0.6 % stretch)
-   * - FPN reduction, least of 6 samples
-     - 86.2 %
-     - 86.1 %
-     - 85.9 %
-     - at least 75 %
-   * - Wake request to first valid sample
-     - 4.35 us
-     - 4.35 us
-     - 4.35 us
-     - at most 5 us
-   * - Row interval
-     - 1.80 us
-     - 1.80 us
-     - 1.80 us
-     - at most 2 us
-   * - Bias start-up to 95 %
-     - 0.22 us
-     - 0.23 us
-     - 0.20 us
-     - at most 2 us
-   * - Column sink current
-     - 8.0 uA
-     - 6.1 uA
-     - 11.3 uA
-     -
-   * - Active current (vdd, vrdrh, vrdrl, vrst), photocurrent excluded
-     - 70.4 uA
-     - 50.7 uA
-     - 99.2 uA
-     - at most 80 uA at tt
-   * - Power-down current, all five supplies, dark, clock stopped
-     -
-     -
-     - 16.8 nA
-     - at most 200 nA at ff_hot
-   * - Phase margin, worst of the OTA (clamp load, ota_in at 0.8 and 2.2 V) and the out driver
-       (0.5 pF and no load, input at 1.15 and 2.35 V)
-     - 78.1 deg
-     - 79.6 deg
-     - 78.1 deg
-     - at least 55 deg
-   * - Unity-gain frequency, OTA with the clamp load
-     - 11.3 MHz
-     - 9.1 MHz
-     - 14.1 MHz
-     -
-   * - Unity-gain frequency, out driver with 0.5 pF
-     - 13.5 MHz
-     - 11.0 MHz
-     - 17.0 MHz
-     -
-   * - out with 0.5 pF switched on at valid's rise from either rail, against no load, read 20 ns
-       before valid falls
-     - 0.010 mV
-     - 0.019 mV
-     - 0.026 mV
-     - at most 1 mV
-   * - Row 0 against row 15, equal photocurrent, worst of 1 nA (capacitors from either rail) and
-       1 pA
-     - 0.27 mV
-     - 0.68 mV
-     - 0.43 mV
-     - at most 2 mV
+   * - VP (V)
+     - 2.891
+     - 2.827
+     - 2.975
+   * - N
+     - 1.381
+     - 1.426
+     - 1.312
+   * - IS (nA)
+     - 115.1
+     - 123.3
+     - 99.3
+   * - IDARK (fA)
+     - 409
+     - under 0.1
+     - 1820
+   * - VREF (mV)
+     - -0.05
+     - -0.04
+     - -0.06
+   * - RON (kohm)
+     - 54.5
+     - 46.2
+     - 66.3
+   * - GAIN
+     - 0.818
+     - 0.825
+     - 0.807
+   * - VOFF (mV)
+     - 21.1
+     - 18.2
+     - 23.3
+   * - TBIAS (us)
+     - 0.26
+     - 0.27
+     - 0.25
+   * - IACTIVE (uA)
+     - 70.4
+     - 55.8
+     - 91.7
+   * - ISLEEP (nA)
+     - 9.3
+     - 8.9
+     - 14.3
+   * - Difference at 3 pA, 50 pA, 2 nA, 70 nA, 600 nA (mV)
+     - 1.9, 2.3, 5.3, 3.7, 2.2
+     - 4.1, 0.2, 5.1, 4.7, 1.9
+     - 2.4, 3.3, 4.1, 2.2, 2.5
+   * - Worst difference at the sixteen fitted photocurrents (mV)
+     - 6.2
+     - 6.8
+     - 5.1
+   * - First valid sample, model against transistors (ns)
+     - 0.3
+     - 0.3
+     - 0.3
 
-Every figure of the table but the bias start-up and the sink current (bias bench, schematics
-alone) comes from the extracted core and pixels, with the sink, the bias, the level shifters and
-the RDR drivers as schematics, in ``.ci/run`` (``make check``) on a clean clone
-of commit 4b1c18a. They are read from its row table or, for the sink current, the unity-gain
-frequencies and the active current away from tt, from the logs of its bias, OTA and column benches.
-The drawn core is 64.9 x 143.4 um, with the pixel at a 15 um pitch (``doc/core.png``).
+IDARK stands for the junction leakage of the sense node and for the smaller slope of the kit's M1
+below 10 pA, which the law with a constant N cannot follow otherwise, so it is not a leakage figure
+(design notes). IACTIVE differs from the active current above because the model bench's rows carry
+other photocurrents. The model is valid at the 10 MHz row timing, for photocurrents of 1 pA to 1 uA.
+
+Sequencer
+---------
+
+The sequencer (``rtl/sequencer.sv``) has its own self-checking testbench in Icarus around the model
+(``make logic``). It checks every output against the row table above on every cycle through a burst,
+a request held past the end of a burst, requests during a burst and a reset in the middle of one, and
+each valid window's vrdrl - out against the model's transfer for that row's photocurrent. A reset
+test drives reset with the request low, high, unknown and toggling and counts unknown outputs on
+every clock edge. Both print 0 in the run named under Characteristics.
+
+``flow/run.sh`` (``make flow``) takes the sequencer through OpenROAD-flow-scripts for sky130hd,
+timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a derate of
+0.95 early and 1.05 late, 10 MHz and a fifth of the period for the neighbouring logic on each port.
+The kit has no Liberty at -20 C or at 1.98 V. At 1.6 V the cells are slower cold than hot, so the
+slow view bounds the range, while the fast view stops 30 mV short of its top. The routed block has
+195 cells (39 flip-flops) besides taps and fill, a worst setup slack of 77.6 ns, a worst hold slack of
+0.159 ns and no violation after detailed routing.
 
 Pixel recovery and burst interval
 ---------------------------------

@@ -42,7 +42,10 @@ unless stated).
        since M1 leaves weak inversion near 1 uA.
      - serious
      - The model is to use the EKV source law with the reference's Iph Ron, fitted per corner.
-     - Not built yet. The model and its bench stand in signoff/pending.
+     - model bench at every corner, fitted on sixteen photocurrents from 1 pA to 1 uA and checked in
+       Icarus at 3 pA, 50 pA, 2 nA, 70 nA and 600 nA, each in three row positions:
+       ``max_error_mv`` 5.32 (tt), 5.07 (ss_cold) and 4.13 (ff_hot) against 10 mV, and at most 6.8 mV
+       at the fitted points (``make check``, commit 0c02f41). A straight log line was not tried.
    * - DR5
      - A kit photodiode junction on the sense node leaks about 24 pA at 85 C, so the 1 pA point
        would read as 25 pA.
@@ -144,7 +147,9 @@ commit 4b1c18a unless stated.
      - Extracted wiring capacitance onto the sense node: 0.50 fF to vss, 0.21 fF to vrst,
        0.031 fF to vdd, 0.028 fF to the follower's source, 0.0034 fF to rdr, none to sel or col
        (``signoff run signoff/core.toml``, netlist of the core). Design notes, "Sense node
-       couplings".
+       couplings". The model bench reads each row's sense node before sel rises and at s1: a dim
+       row loses about 6.3 mV at tt when sel rises, most of it through the follower's own
+       gate capacitance, and the fit includes it (design notes, "Model fit at low photocurrent").
    * - RR5
      - The swing bench left cl open during the wait while the sequencer closes it. The OTA bench
        judged one input level with an ideal bias. The level table in the budget gave 163 mV of

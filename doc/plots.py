@@ -66,7 +66,7 @@ def fpn(run, path):
             mean = sum(values) / len(values)
             panel.plot(range(readout.ROWS), [1000 * (v - mean) for v in values], "o-", markersize=3, linewidth=0.6,
                        label=name)
-        panel.set_title(f"{label}A", fontsize=9)
+        panel.set_title(f"{label[:-1]} {label[-1]}A", fontsize=9)
         panel.set_xlabel("pixel")
         panel.grid(True, linewidth=0.3)
     panels[0].set_ylabel("deviation from mean (mV)")
