@@ -13,9 +13,9 @@ CHARGE = 1.602176634e-19
 DECK = Path(__file__).with_suffix(".sp")
 CURRENTS = {"1p": 1e-12, "1n": 1e-9, "1u": 1e-6}
 
-# Row timing at 10 MHz (datasheet, Operation). s1 opens at cycle 8 and s2 at cycle 12. cl opens at
+# Row timing at 10 MHz (datasheet, Operation). s1 opens at cycle 7 and s2 at cycle 12. cl opens at
 # cycle 14, and a consumer samples out at the latest when valid falls, at cycle 24.
-SIGNAL_TO_REFERENCE = 400e-9
+SIGNAL_TO_REFERENCE = 500e-9
 CLAMP_TO_SAMPLE = 1.0e-6
 
 # output and test currents of each state's runs
