@@ -148,7 +148,8 @@ source says what was simulated. "Extracted" is the drawn core and the sixteen dr
 their extraction, with the column sink, bias, level shifters and RDR drivers as schematics.
 "Schematic" is the bias and the sink alone. Every figure comes from ``.ci/run`` (``make check``) on
 a clean clone of commit 0c02f41 with an empty HOME and the locked files beside it, except the noise
-estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone.
+estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone brought to commit
+5398327, whose noise bench spaces the two samples correctly.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +180,9 @@ estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone.
      - at least 75
      - extracted, mc bench
    * - Temporal noise of one corrected sample, estimate (mV rms)
-     - 0.76 (ss_cold, 1 uA)
-     - 0.87
-     - 0.99 (ff_hot, 1 nA)
+     - 0.77 (ss_cold, 1 uA)
+     - 0.88
+     - 1.00 (ff_hot, 1 nA)
      -
      - extracted core with schematic sink and bias, noise bench
    * - Wake request edge to first valid sample (us)
@@ -296,19 +297,20 @@ The drawn core, pixel at the top, then the sampler, the OTA, the clamp and the o
 Temporal noise
 --------------
 
-A corrected sample carries about 0.87 mV rms of temporal noise at tt, 0.78 mV at ss_cold and
-0.99 mV at ff_hot, nearly the same from 1 pA to 1 uA. ngspice has no periodic noise analysis and its
+A corrected sample carries about 0.88 mV rms of temporal noise at tt, 0.79 mV at ss_cold and
+1.00 mV at ff_hot, nearly the same from 1 pA to 1 uA. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the figure is an estimate from ``.noise`` runs of the extracted
 core with the sink and bias. Each run holds the switch drives of one instant that fixes part of a
 sample (s1, s2 and cl opening, and a consumer's sample of out as valid falls). Noise that two of
-these samples share cancels below about 1/(400 ns) and 1/(1 us). The kit's 5 V NMOS gives wrong
+these samples share cancels below about 1/(500 ns) and 1/(1 us). The kit's 5 V NMOS gives wrong
 thermal noise in ``.noise`` when it is fully on, in triode or weakly inverted, so the bench takes the
 thermal noise of M1, the select device, the switches and the sink enable out of the summary and puts
 in 4kT/R from each device's operating point (2qI for M1 in its log state).
 
-The largest parts at tt are the flicker noise of the small pixel follower that the double sampling
-leaves (0.51 mV), bias-cell noise that the sink carries onto the column line (0.39 mV), the out
-driver (0.36 mV) and the OTA buffer, which is sampled twice (0.33 mV). The sense node adds 0.25 mV.
+The largest single part at tt is the small pixel follower, mostly its flicker noise, which the
+double sampling leaves (0.53 mV at 1 nA). The bias cell's resistor and mirrors, whose noise the sink
+carries onto the column line, and the sink's own reference come next. The OTA buffer, which is
+sampled twice, and the out driver together add 0.50 mV, and the sense node 0.25 mV.
 The estimate includes thermal, shot and flicker noise of every transistor and poly resistor in the
 pixel, sink, bias, sampler, OTA, clamp and out driver, with 0.5 pF on out. It leaves out the level
 shifters, the RDR drivers, the supplies and the consumer's own sampling switch.

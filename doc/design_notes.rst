@@ -245,3 +245,18 @@ into its dark current, which is therefore kept as a fitted parameter that stands
 residual is a wave of about +-7 mV on the sense node, which the chain gain of 0.82 brings to 5 mV or
 less at the check photocurrents at every corner. The kick is in the fit because the fit reads the
 column's own sequence, so the model is only valid at the row timing of a 10 MHz clock.
+
+Noise of the kit's 5 V NMOS in .noise
+-------------------------------------
+
+The first noise runs gave nan or far too little thermal noise for M1, the select device and the
+switches. On one transistor, a fully-on 5 V NMOS read nan, one in triode with about 2 V of gate
+drive read about 0.57 of 4kT/R, and one in weak inversion read 0.2 to 0.7 of 2qI. So the trap
+reaches beyond fully-on switches, and M1 falls under it in both of its states. The noise bench now
+puts a 0 A test current across each such device, drops the device's own thermal noise and adds 4kT/R
+(or 2qI for M1 in its log state) through the transfer of that test current.
+
+The first version of the bench also took the signal and reference samples as 400 ns apart, reading
+s1 as opening at cycle 8, where it opens at cycle 7. The flicker noise that the double sampling
+leaves grows with the spacing, so the estimate at tt rose from 0.87 to 0.88 mV with the correct
+500 ns (``make noise`` at commits 0c02f41 and 5398327).

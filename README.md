@@ -64,7 +64,8 @@ run and listed in `doc/design_review.rst` and `signoff/burstpixelcolumn.toml`.
 
 `doc/datasheet.rst` gives pins, timing, operating conditions and every characteristic with its
 minimum, typical and maximum, the model's equations and fitted parameters, and a temporal-noise
-estimate from `.noise` (about 0.87 mV rms for one corrected sample at tt, an estimate). Its plots
+estimate from `.noise` (about 0.88 mV rms for one corrected sample at tt, an estimate, from
+`make noise` at commit 5398327). Its plots
 are drawn by `doc/plots.py` from the folders of the same run: the corrected output against
 photocurrent at the three corners with the model over it (`doc/transfer.png`), FPN before and after
 correction per pixel (`doc/fpn.png`) and one burst from the wake edge (`doc/burst.png`).
