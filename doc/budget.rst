@@ -172,7 +172,8 @@ CI cost
 One ``.ci/run`` (``make check``) on a clean clone of commit 0c02f41 with an empty HOME and the
 locked files beside it took 18 min 15 s of wall time on 8 cores and 112.5 CPU minutes, and gave the
 same transistor figures as the earlier run of commit 4b1c18a (12 min 34 s, 92.5 CPU minutes), to the
-precision given here. Building the co-simulation library, synthesising the sequencer, drawing the
+precision given here. The run of commit 6f14d10, which changed the noise bench and the documents
+only, took 18 min 13 s and 112.6 CPU minutes with the same figures. Building the co-simulation library, synthesising the sequencer, drawing the
 core and the own tests take well under a minute of it, and ``signoff run signoff/core.toml`` (DRC,
 LVS, extraction, the core's swing row at three corners and its layout fault) about 30 s. The minutes
 a run below are the time from each run's deck to its last file in that run's folder, with eight runs

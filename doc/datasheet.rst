@@ -147,7 +147,8 @@ Minimum and maximum are taken over tt, ss_cold and ff_hot, with the corner that 
 source says what was simulated. "Extracted" is the drawn core and the sixteen drawn pixels from
 their extraction, with the column sink, bias, level shifters and RDR drivers as schematics.
 "Schematic" is the bias and the sink alone. Every figure comes from ``.ci/run`` (``make check``) on
-a clean clone of commit 0c02f41 with an empty HOME and the locked files beside it, except the noise
+a clean clone of commit 0c02f41 with an empty HOME and the locked files beside it (repeated at
+commit 6f14d10 with the same figures), except the noise
 estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone brought to commit
 5398327, whose noise bench spaces the two samples correctly.
 

@@ -54,7 +54,8 @@ only the bias and the sink. The model row compares the model in Icarus with that
 corner. The sequencer rows come from the RTL in Icarus and from the block routed by the stock
 OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate. Run: `.ci/run`
 (`make check`) on a clean clone of commit 0c02f41 with an empty HOME and the locked files beside
-it, 8 cores, 18 min 15 s, verdict SIGNOFF PASS for `signoff/burstpixelcolumn.toml` (with its three
+it, 8 cores, 18 min 15 s, repeated at commit 6f14d10 with the same figures (18 min 13 s), verdict
+SIGNOFF PASS for `signoff/burstpixelcolumn.toml` (with its three
 planted faults caught) and for the drawn core (`signoff/core.toml`: DRC in both decks, LVS,
 extraction, its own swing row of 407 to 504 mV and the planted layout fault). `signoff/pending`
 holds no item. Rows of our own from the design reviews (co-simulated output walk, one burst per
