@@ -308,10 +308,11 @@ thermal noise in ``.noise`` when it is fully on, in triode or weakly inverted, s
 thermal noise of M1, the select device, the switches and the sink enable out of the summary and puts
 in 4kT/R from each device's operating point (2qI for M1 in its log state).
 
-The largest single part at tt is the small pixel follower, mostly its flicker noise, which the
-double sampling leaves (0.53 mV at 1 nA). The bias cell's resistor and mirrors, whose noise the sink
-carries onto the column line, and the sink's own reference come next. The OTA buffer, which is
-sampled twice, and the out driver together add 0.50 mV, and the sense node 0.25 mV.
+The largest single part at tt (1 nA) is the small pixel follower, mostly its flicker noise, which
+the double sampling leaves (0.53 mV). The OTA buffer, which is sampled twice, and the out driver
+together add 0.50 mV. The bias cell's resistor and mirrors, whose noise the sink carries onto the
+column line, add about 0.39 mV from their largest devices, the sense node 0.25 mV and the sink's own
+reference 0.12 mV.
 The estimate includes thermal, shot and flicker noise of every transistor and poly resistor in the
 pixel, sink, bias, sampler, OTA, clamp and out driver, with 0.5 pF on out. It leaves out the level
 shifters, the RDR drivers, the supplies and the consumer's own sampling switch.
