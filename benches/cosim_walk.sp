@@ -92,19 +92,26 @@ foreach run 1 2
   let awake = (cycle ge 0) and ((period_count lt rows) or ((period_count eq rows) and (step lt 7)))
   let expect_en = awake
   let expect_busy = awake
-  let expect_s1 = settle or (reading and (step ge 4) and (step lt 7))
-  let expect_s2 = settle or (reading and (step ge 10) and (step lt 12))
-  let expect_rz = settle or (reading and (step eq 8))
+  * the settling period flushes Cs and Cr (cycles 0 to 13), shares them (15 and 16) and
+  * selects row 0 early (from 17), with Cs tracking it from 18
+  let flush = settle and (cycle lt 14)
+  let share = settle and (cycle ge 15) and (cycle lt 17)
+  let prime = settle and (cycle ge 17)
+  let first_row = reading and (period_count eq 0)
+  let expect_s1 = flush or (prime and (cycle ge 18)) or (first_row and (step lt 4)) or (reading and (step ge 4) and (step lt 7))
+  let expect_s2 = reading and (step ge 9) and (step lt 12)
+  let expect_rz = flush or (reading and (step eq 8))
   let expect_rdr = reading and (step ge 8) and (step lt 13)
   let expect_cl = settle or (reading and (step ge 8) and (step lt 14))
-  let expect_rs = reading and (step ge 10) and (step lt 15)
-  let expect_rr = (reading and (step ge 16)) or (finishing and awake and (step lt 8))
+  let expect_rs = share or (reading and (step ge 10) and (step lt 15))
+  let expect_rr = settle or (first_row and (step lt 8)) or (reading and (step ge 16)) or (finishing and awake and (step lt 8))
   let expect_valid = finishing and (step ge 3) and (step lt 6)
   let row = 0
   foreach output sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
     let expect_$output = reading and (period_count eq row) and (step lt 13)
     let row = row + 1
   end
+  let expect_sel0 = expect_sel0 or prime
 
   * walk the outputs
   let high = 0.8 * v(vddl)[0]

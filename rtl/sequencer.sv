@@ -1,9 +1,10 @@
 // Burst sequencer of the pixel column. A rising edge of wake_req, seen through a
-// two-flop synchroniser, starts one burst: 20 cycles of bias and OTA settling
-// with the sample capacitors, the OTA input and the clamp held at known levels,
-// then one 18-cycle period per row and one more period that finishes row 15,
-// after which every output returns to 0 and the column sleeps. A request that
-// is still high at the end of a burst starts nothing until wake_req is seen low.
+// two-flop synchroniser, starts one burst: 20 cycles of bias and OTA settling,
+// in which the sample capacitors are brought to the levels that a previous row
+// would have left, then one 18-cycle period per row and one more period that
+// finishes row 15, after which every output returns to 0 and the column sleeps.
+// A request that is still high at the end of a burst starts nothing until
+// wake_req is seen low.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,12 +34,21 @@ module sequencer (
   // before that, on an edge on which no other strobe switches, so a consumer
   // that samples on valid's fall sees a settled out.
   localparam int unsigned S1On = 4, S1Off = 7, RdrOn = 8, RzOff = 9;
-  localparam int unsigned S2On = 10, S2Off = 12, RdrOff = 13, ClOff = 14, RsOff = 15;
+  localparam int unsigned S2On = 9, RsOn = 10, S2Off = 12, RdrOff = 13, ClOff = 14, RsOff = 15;
   localparam int unsigned RrOn = 16, RrOff = 8, ValidOn = 3, ValidOff = 6;
 
   // The extra period ends one cycle after valid falls, so out is still driven
   // while the last sample is read.
   localparam int unsigned LastCycle = ValidOff;
+
+  // Cycles of the settling period
+  // The reference follower settles slowly from below at the hot slow corner,
+  // so row 0 must not start its samples from the empty capacitors. Cs is
+  // emptied to the idle column line and Cr charged to vrdrl, rs and rr then
+  // share them to about a reference level, and row 0 is selected early so
+  // that Cs tracks its signal for longer than in a later row.
+  localparam int unsigned FlushOff = 14, ShareOn = 15, ShareOff = 17;
+  localparam int unsigned PrimeSelect = 17, PrimeTrack = 18;
 
   // Request synchroniser and edge detect
   // The flops reset to 0, so a request that is already high when reset is
@@ -97,7 +107,7 @@ module sequencer (
   // Output decode of the next state
   // Decoding the next state into flops keeps every output glitch-free and
   // aligned with the state it belongs to.
-  logic        reading, finishing;
+  logic        reading, finishing, flushing, sharing, priming;
   logic        en_next, rdr_next, s1_next, s2_next, rs_next, rr_next;
   logic        rz_next, cl_next, valid_next;
   logic [15:0] sel_next;
@@ -105,23 +115,31 @@ module sequencer (
   always_comb begin
     reading   = awake_next && !settling_next && row_next < 5'(Rows);
     finishing = awake_next && !settling_next && row_next != '0;
+    flushing  = awake_next && settling_next && cycle_next < 5'(FlushOff);
+    sharing   = awake_next && settling_next && cycle_next >= 5'(ShareOn) && cycle_next < 5'(ShareOff);
+    priming   = awake_next && settling_next && cycle_next >= 5'(PrimeSelect);
 
     en_next    = awake_next;
     sel_next   = '0;
     if (reading && cycle_next < 5'(RdrOff))
       sel_next[row_next[3:0]] = 1'b1;
-    s1_next    = (awake_next && settling_next)
+    if (priming)
+      sel_next[0] = 1'b1;
+    s1_next    = flushing
+               || (priming && cycle_next >= 5'(PrimeTrack))
+               || (reading && row_next == '0 && cycle_next < 5'(S1Off))
                || (reading && cycle_next >= 5'(S1On) && cycle_next < 5'(S1Off));
-    s2_next    = (awake_next && settling_next)
-               || (reading && cycle_next >= 5'(S2On) && cycle_next < 5'(S2Off));
-    rz_next    = (awake_next && settling_next)
+    s2_next    = reading && cycle_next >= 5'(S2On) && cycle_next < 5'(S2Off);
+    rz_next    = flushing
                || (reading && cycle_next >= 5'(RdrOn) && cycle_next < 5'(RzOff));
     rdr_next   = reading && cycle_next >= 5'(RdrOn) && cycle_next < 5'(RdrOff);
     cl_next    = (awake_next && settling_next)
                || (reading && cycle_next >= 5'(RdrOn) && cycle_next < 5'(ClOff));
-    rs_next    = reading && cycle_next >= 5'(S2On) && cycle_next < 5'(RsOff);
-    rr_next    = (reading && cycle_next >= 5'(RrOn))
-               || (finishing && cycle_next < 5'(RrOff));
+    rs_next    = sharing
+               || (reading && cycle_next >= 5'(RsOn) && cycle_next < 5'(RsOff));
+    rr_next    = (awake_next && settling_next)
+               || (reading && cycle_next >= 5'(RrOn))
+               || (awake_next && !settling_next && cycle_next < 5'(RrOff));
     valid_next = finishing && cycle_next >= 5'(ValidOn) && cycle_next < 5'(ValidOff);
   end
 

@@ -12,10 +12,13 @@ module sequencer_tb;
   localparam int RdrOn = 8, RdrOff = 13;
   localparam int RzOn = 8, RzOff = 9;
   localparam int ClOn = 8, ClOff = 14;
-  localparam int S2On = 10, S2Off = 12;
+  localparam int S2On = 9, S2Off = 12;
   localparam int RsOn = 10, RsOff = 15;
   localparam int RrOn = 16, RrOff = 26;
   localparam int ValidOn = 21, ValidOff = 24;
+
+  // Settling period: Cs and Cr flushed, then shared, then row 0 selected early with Cs tracking it
+  localparam int FlushOff = 14, ShareOn = 15, ShareOff = 17, PrimeSelect = 17, PrimeTrack = 18;
 
   // en and busy fall one cycle after row 15's valid window closes, which also cuts its rr short.
   localparam int BurstCycles = SettleCycles + (Rows - 1) * RowCycles + ValidOff + 1;
@@ -74,12 +77,23 @@ module sequencer_tb;
 
     sel = '0;
     {rdr, s1, s2, rs, rr, rz, cl, valid} = '0;
-    if (cycle < SettleCycles) {s1, s2, rz, cl} = '1;
+    if (cycle >= 0 && cycle < SettleCycles) begin
+      {rr, cl} = '1;
+      s1 = cycle < FlushOff || cycle >= PrimeTrack;
+      rz = cycle < FlushOff;
+      rs = high_at(cycle, ShareOn, ShareOff);
+      sel[0] = cycle >= PrimeSelect;
+    end
 
     for (int row = 0; row < Rows; row++) begin
       c = cycle - SettleCycles - row * RowCycles;
-      sel[row] = high_at(c, SelOn, SelOff);
+      sel[row] |= high_at(c, SelOn, SelOff);
       s1    |= high_at(c, S1On, S1Off);
+      // row 0 keeps the settling period's s1 and rr until its own strobes take over
+      if (row == 0) begin
+        s1 |= high_at(c, 0, S1On);
+        rr |= high_at(c, 0, RrOff - RowCycles);
+      end
       rdr   |= high_at(c, RdrOn, RdrOff);
       rz    |= high_at(c, RzOn, RzOff);
       cl    |= high_at(c, ClOn, ClOff);
