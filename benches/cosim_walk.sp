@@ -111,7 +111,7 @@ foreach run 1 2
     let expect_$output = reading and (period_count eq row) and (step lt 13)
     let row = row + 1
   end
-  let expect_sel0 = expect_sel0 or prime
+  let expect_sel0 = expect_sel0 or prime or (awake and (period_count eq rows))
 
   * walk the outputs
   let high = 0.8 * v(vddl)[0]

@@ -38,7 +38,9 @@ module sequencer (
   localparam int unsigned RrOn = 16, RrOff = 8, ValidOn = 3, ValidOff = 6;
 
   // The extra period ends one cycle after valid falls, so out is still driven
-  // while the last sample is read.
+  // while the last sample is read. Row 0 is selected in it as if it were the
+  // next row, because the column line's step onto the next row's level couples
+  // into Cr while rr is closed, and row 15 must see that step like the others.
   localparam int unsigned LastCycle = ValidOff;
 
   // Cycles of the settling period
@@ -123,7 +125,7 @@ module sequencer (
     sel_next   = '0;
     if (reading && cycle_next < 5'(RdrOff))
       sel_next[row_next[3:0]] = 1'b1;
-    if (priming)
+    if (priming || (finishing && !reading))
       sel_next[0] = 1'b1;
     s1_next    = flushing
                || (priming && cycle_next >= 5'(PrimeTrack))

@@ -88,6 +88,8 @@ module sequencer_tb;
     for (int row = 0; row < Rows; row++) begin
       c = cycle - SettleCycles - row * RowCycles;
       sel[row] |= high_at(c, SelOn, SelOff);
+      // the period after row 15 selects row 0 again until the burst ends
+      if (row == 0) sel[row] |= high_at(c, Rows * RowCycles + SelOn, Rows * RowCycles + SelOff);
       s1    |= high_at(c, S1On, S1Off);
       // row 0 keeps the settling period's s1 and rr until its own strobes take over
       if (row == 0) begin
