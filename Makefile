@@ -88,13 +88,13 @@ $(BUILD)/sequencer_gates.json: $(SEQUENCER_RTL)
 $(BUILD)/sequencer_gates.sp: $(BUILD)/sequencer_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) sequencer sequencer_gates $@
 
-# Layout of the core and its cells, drawn from the script every time
-LAYOUT_CELLS := pixel sampler clamp ota core
+# Layout of the core and its cells, one script each in layout/
+LAYOUT_CELLS := pixel sampler clamp ota driver core
 
 gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-$(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) &: layout/core_layout.py
-	$(PYTHON_EXE) layout/core_layout.py $(BUILD)/gds
+$(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) &: $(wildcard layout/*.py)
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py $(BUILD)/gds || exit 1; done
 
 doc/core.png: $(BUILD)/gds/core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@

@@ -33,9 +33,12 @@ Rcol col_source col 100
 Cw_iref_sink iref_sink 0 10f
 
 * stand-ins for the bias diodes of the OTA and the out driver
+* The driver's reference is two PMOS diodes in series (XMref_top and XMref_ab), which leaves its
+* branch the least headroom.
 XMota_diode ota_bias ota_bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 Rota_bias ota_bias iref_ota 1k
-XMdriver_diode driver_bias driver_bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMdriver_top driver_top driver_top vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2
+XMdriver_ab driver_bias driver_bias driver_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Rdriver_bias driver_bias iref_driver 1k
 
 .control

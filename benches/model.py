@@ -53,9 +53,37 @@ def subcircuits(netlist_text):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
 
 
+def cards(lines):
+    """The lines joined with their + continuations, comments and blank lines dropped."""
+    joined = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and joined:
+            joined[-1] += " " + text[1:].strip()
+        else:
+            joined.append(text)
+    return joined
+
+
+def parameter_names(lines):
+    """Names that the .param, .csparam and alterparam cards among the lines set, in lower case."""
+    names = set()
+    for card in cards(lines):
+        match = re.match(r"(\.param|\.csparam|alterparam)\s+(.*)", card, re.I)
+        if match:
+            assignments = re.sub(r"\{[^}]*\}|'[^']*'", "", match.group(2))
+            names.update(name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", assignments))
+    return names
+
+
 def assemble(deck, header, netlist, root):
     """The deck with its includes inlined, the listed cells' own files dropped (the netlist holds them),
-    $ROOT replaced, and the kit's header and the netlist put first."""
+    $ROOT replaced, and the kit's header and the netlist put first. ngspice keeps the last definition of
+    a parameter, so a deck that sets one of the header's parameters again would run at its own values,
+    and fails here."""
+    corner = parameter_names(Path(header).read_text().splitlines())
     listed = subcircuits(Path(netlist).read_text())
     body = []
 
@@ -74,6 +102,10 @@ def assemble(deck, header, netlist, root):
 
     inline(deck)
     title = body.pop(0)
+    redefined = parameter_names(body) & corner
+    if redefined:
+        raise ReadoutError(f"{deck} sets {', '.join(sorted(redefined))} after the corner's header; "
+                           "take them from the header alone")
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -185,7 +217,9 @@ def fit(table, currents, temp_c):
     if len(en) != 1:
         raise ReadoutError(f"en rises {len(en)} times")
     supply = readout.column(table, "isupply")
-    parameters["tbias"] = settle_time(time, supply, en[0], en[0] + 1.95e-6, 0.05)
+    # The sequencer starts switching Cs and Cr 1.4 us after en (cycle 14 of its settling period), so the
+    # bias is judged on the quiet stretch before that.
+    parameters["tbias"] = settle_time(time, supply, en[0], en[0] + 1.3e-6, 0.05)
     parameters["iactive"] = readout.active_current(table, high)
     parameters["isleep"] = readout.mean_between(time, supply, time[-1] - 200e-9, time[-1])
     return parameters, vrdrl
@@ -234,6 +268,46 @@ def read_model_windows(text):
     return wake, windows
 
 
+def read_model_supply(text):
+    """The model testbench's burst, en rising to en falling, and every change of idd: (rise_s, fall_s,
+    [(time_s, idd_a)])."""
+    edges, changes = {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("en_ns", "idd_ns"):
+            continue
+        try:
+            if words[0] == "en_ns" and len(words) == 3 and words[1] in ("rise", "fall"):
+                if words[1] in edges:
+                    raise ReadoutError(f"model testbench: en makes more than one {words[1]}")
+                edges[words[1]] = float(words[2]) * 1e-9
+            elif words[0] == "idd_ns" and len(words) == 3:
+                changes.append((float(words[1]) * 1e-9, float(words[2])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ReadoutError(f"model testbench: cannot read '{line}'") from None
+    if set(edges) != {"rise", "fall"} or edges["fall"] <= edges["rise"]:
+        raise ReadoutError(f"model testbench: en edges {edges}, not one rise and a later fall")
+    if not changes or changes[0][0] > edges["rise"]:
+        raise ReadoutError("model testbench: idd is not known when en rises")
+    if any(later < earlier for (earlier, _), (later, _) in zip(changes, changes[1:])):
+        raise ReadoutError("model testbench: idd changes out of time order")
+    return edges["rise"], edges["fall"], changes
+
+
+def step_mean(changes, start, stop):
+    """Time average from start to stop of a waveform that holds each value until its next change."""
+    if not start < stop or not changes or changes[0][0] > start:
+        raise ReadoutError(f"no level known over {start:.4g} to {stop:.4g} s")
+    area = 0.0
+    for (time, value), (following, _) in zip(changes, changes[1:] + [(math.inf, None)]):
+        low, high = max(time, start), min(following, stop)
+        if high > low:
+            area += value * (high - low)
+    return area / (stop - start)
+
+
 def run_model(folder, parameters, corner, currents, vrdrl):
     (folder / "model_parameters.svh").write_text(parameter_list(parameters, corner))
     (folder / "model_stimulus.txt").write_text("\n".join(f"{v:.9e}" for v in [vrdrl] + currents) + "\n")
@@ -246,7 +320,7 @@ def run_model(folder, parameters, corner, currents, vrdrl):
     (folder / "model_tb.log").write_text(simulation.stdout + simulation.stderr)
     if simulation.returncode:
         raise ReadoutError(f"vvp failed:\n{simulation.stdout}{simulation.stderr}")
-    return read_model_windows(simulation.stdout)
+    return simulation.stdout
 
 
 # comparison
@@ -278,12 +352,18 @@ def bench(folder, corner, temp_c, deck_text):
 
     high = readout.logic_level(check_table)
     check_rows = corrected_levels(check_table, high)
-    wake, windows = run_model(folder, parameters, corner, check_currents, vrdrl)
+    printed = run_model(folder, parameters, corner, check_currents, vrdrl)
+    wake, windows = read_model_windows(printed)
     for current, window in zip(check_currents, windows):
         if abs(window[2] - model_corrected(parameters, current, vrdrl)) > 1e-5:
             raise ReadoutError(f"the model in Icarus reads {window[2]:.6f} V at {current:.3g} A, its equations "
                                f"{model_corrected(parameters, current, vrdrl):.6f} V")
     worst = errors_by_label(check_currents, [w[2] for w in windows], [row["corrected"] for row in check_rows])
+
+    # the model's mean idd over its burst against the column's over the same check burst
+    rise, fall, changes = read_model_supply(printed)
+    model_active = step_mean(changes, rise, fall)
+    check_active = readout.active_current(check_table, high)
 
     time = readout.column(check_table, "time")
     wake_edges = readout.crossings(time, readout.column(check_table, "wake_req"), high / 2, True)
@@ -301,6 +381,8 @@ def bench(folder, corner, temp_c, deck_text):
                 ("ron_kohm", 1e-3 * parameters["ron"]), ("gain", parameters["gain"]),
                 ("voff_mv", 1000 * parameters["voff"]), ("tbias_us", 1e6 * parameters["tbias"]),
                 ("active_ua", 1e6 * parameters["iactive"]), ("sleep_na", 1e9 * parameters["isleep"]),
+                ("check_active_ua", 1e6 * check_active), ("model_active_ua", 1e6 * model_active),
+                ("active_mismatch_pct", 100 * abs(model_active / check_active - 1)),
                 ("first_valid_us", 1e6 * first), ("wake_error_ns", 1e9 * abs(model_first - first)),
                 ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:])))]
     return figures
@@ -324,7 +406,7 @@ def main(argv):
     if len(argv) > 2:
         print("usage: model.py [FOLDER of an earlier run]", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")).resolve()
     if not folder.is_dir():
         print(f"model: no folder {folder}", file=sys.stderr)
         return 2

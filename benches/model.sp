@@ -1,7 +1,8 @@
 * burstpixelcolumn model bench: the whole column read at sixteen photocurrents for the fit, then at
 * the five check photocurrents, which the fit does not use
 .include column_fixture.sp
-.param vdd=5 vddl=1.8 vrst=4.5 vrdrl=2.2 twake=1u
+* vdd, vddl and the other corner parameters come from the corner's header alone
+.param vrst=4.5 vrdrl=2.2 twake=1u
 
 * fit set, 1 pA to 1 uA in 0.4-decade steps, row 0 darkest
 .param i0=1.0000e-12 i1=2.5119e-12 i2=6.3096e-12 i3=1.5849e-11 i4=3.9811e-11 i5=1.0000e-10 i6=2.5119e-10 i7=6.3096e-10

@@ -54,4 +54,12 @@ module model_tb;
     if (rst_n) $display("window rise_ns %0.3f fall_ns %0.3f corrected %0.9f idd %0.6e",
                         rise, $realtime, vrdrl - out, idd);
 
+  // Supply current
+  // en is the model's own, inside it, so that the burst is the one the transistor bench averages over.
+  always @(idd) $display("idd_ns %0.3f %0.9e", $realtime, idd);
+
+  always @(posedge column.en) $display("en_ns rise %0.3f", $realtime);
+
+  always @(negedge column.en) if (rst_n) $display("en_ns fall %0.3f", $realtime);
+
 endmodule

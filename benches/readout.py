@@ -87,6 +87,27 @@ def span_between(time, values, start, stop):
     return max(inside) - min(inside)
 
 
+def settling_time(time, values, reference, start, reference_start, stop, band):
+    """Time from start to the moment the waveform last lies more than band from a reference run at the
+    same offset from that run's own start (reference_start), looked for up to stop. reference is a
+    (time, values) pair. A waveform that never leaves the band, or is still outside it at stop, has
+    no settling time."""
+    reference_time, reference_values = reference
+    shift = reference_start - start
+    inside = [t for t in time if start < t < stop]
+    points = [(t, value_at(time, values, t) - value_at(reference_time, reference_values, t + shift))
+              for t in [start] + inside + [stop]]
+    if abs(points[-1][1]) > band:
+        raise ReadoutError(f"still {1000 * points[-1][1]:.3g} mV off at {stop:.4g} s, outside the "
+                           f"{1000 * band:.3g} mV band")
+    outside = [k for k, (_, error) in enumerate(points) if abs(error) > band]
+    if not outside:
+        raise ReadoutError(f"never leaves the {1000 * band:.3g} mV band from {start:.4g} to {stop:.4g} s")
+    (t0, e0), (t1, e1) = points[outside[-1]], points[outside[-1] + 1]
+    edge = math.copysign(band, e0)
+    return t0 + (e0 - edge) / (e0 - e1) * (t1 - t0) - start
+
+
 def mean_between(time, values, start, stop):
     """Time average of the waveform from start to stop, by the trapezoid rule."""
     if not time[0] <= start < stop <= time[-1]:
@@ -153,6 +174,26 @@ def rows_in_order(corrected, asleep, least_step):
     if not asleep or len(corrected) != ROWS:
         return 0
     return 1 + sum(now <= before - least_step for before, now in zip(corrected, corrected[1:]))
+
+
+def first_row_offset(corrected):
+    """Row 0's corrected level against the median of rows 1 to 14, which share one history: each
+    follows a row and is followed by one. Row 15's window comes after the last row, so it is left out."""
+    if len(corrected) != ROWS:
+        raise ReadoutError(f"need {ROWS} rows, have {len(corrected)}")
+    return corrected[0] - statistics.median(corrected[1:ROWS - 1])
+
+
+def checker_error(checker, uniform):
+    """Worst absolute difference over the rows between a row's corrected level in the checkerboard, where
+    the even rows are at 1 pA and the odd rows at 1 uA, and the same row's in the uniform read at its own
+    photocurrent. uniform maps "1p" and "1u" to the sixteen levels of each uniform read."""
+    if sorted(uniform) != ["1p", "1u"]:
+        raise ReadoutError(f"uniform reads at {', '.join(sorted(uniform))}, not 1p and 1u")
+    for name, levels in [("checkerboard", checker)] + [(f"uniform {label}", uniform[label]) for label in ("1p", "1u")]:
+        if len(levels) != ROWS:
+            raise ReadoutError(f"{name} read: {len(levels)} rows, not {ROWS}")
+    return max(abs(level - uniform["1u" if row % 2 else "1p"][row]) for row, level in enumerate(checker))
 
 
 def asleep_at_end(table, logic_high, idle_limit):
@@ -232,9 +273,22 @@ def column_bench(folder):
     by_name = {path.name: table for path, table in runs}
     if "column_ic0.dat" not in by_name:
         raise ReadoutError(f"{folder}: no column_ic0.dat")
-    row0 = [samples(table, logic_level(table))[0]["corrected"]
-            for table in (by_name["column_ic0.dat"], read_table(folder / "column_dark.dat"))]
+    row0 = []
+    for name, table in (("column_ic0.dat", by_name["column_ic0.dat"]),
+                        ("column_dark.dat", read_table(folder / "column_dark.dat"))):
+        rows = samples(table, logic_level(table))
+        if not rows:
+            raise ReadoutError(f"{name}: no valid window")
+        row0.append(rows[0]["corrected"])
     figures.append(("dark_step_mv", 1000 * (row0[1] - row0[0])))
+
+    # checkerboard against the uniform reads
+    read = {}
+    for name in ("checker", "uniform_1p", "uniform_1u"):
+        table = read_table(folder / f"column_{name}.dat")
+        read[name] = [row["corrected"] for row in samples(table, logic_level(table))]
+    error = checker_error(read["checker"], {"1p": read["uniform_1p"], "1u": read["uniform_1u"]})
+    figures.append(("checker_error_mv", 1000 * error))
     return figures
 
 
@@ -253,8 +307,14 @@ def wake_bench(folder):
         starts = [row["rise"] for row in rows]
         figures += [("first_valid_us", 1e6 * (first["rise"] - wake[0])),
                     ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:]))),
-                    ("row0_error_mv", 1000 * abs(rows[0]["corrected"] - last))]
+                    ("row0_error_mv", 1000 * abs(rows[0]["corrected"] - last)),
+                    ("row0_offset_mv", 1000 * abs(first_row_offset([row["corrected"] for row in rows])))]
     return figures
+
+
+LOADS = ("low", "high", "low_1p", "high_1p")
+LOAD_LABELS = ("0p5_low", "0p5_high", "1p_low", "1p_high")
+SETTLE_BAND = 1e-3
 
 
 def swing_bench(folder):
@@ -263,11 +323,16 @@ def swing_bench(folder):
     the worst difference of the corrected level, read just before valid falls, between a loaded run and
     the unloaded one. The load's own switch kicks out as it opens, which is the consumer's affair.
     The levels of each row's sense node and of the column line at its two samples, and out in its
-    valid window, come from the unloaded run too."""
-    read = {}
-    for name in ("unloaded", "low", "high"):
+    valid window, come from the unloaded run too.
+    The settling time of each loaded run, 0.5 pF and 1 pF from either rail, runs from valid's rise to
+    the last time out lies more than SETTLE_BAND from the unloaded out, worst of the two rows. It is
+    looked for up to the load error's read point, because the load switch kicks out before valid has
+    crossed half its swing on the way down."""
+    read, waves = {}, {}
+    for name in ("unloaded",) + LOADS:
         table = read_table(folder / f"swing_{name}.dat")
         read[name] = samples(table, logic_level(table))
+        waves[name] = (column(table, "time"), column(table, "out"))
         if len(read[name]) != 2:
             raise ReadoutError(f"swing_{name}.dat: {len(read[name])} valid windows, not 2")
     unloaded = read["unloaded"]
@@ -275,6 +340,20 @@ def swing_bench(folder):
                 for name in ("low", "high") for loaded, plain in zip(read[name], unloaded))
     figures = [("corrected_swing_mv", 1000 * (unloaded[0]["corrected"] - unloaded[1]["corrected"])),
                ("load_error_mv", 1000 * error)]
+
+    # settling after valid's rise
+    settle = {}
+    for name, label in zip(LOADS, LOAD_LABELS):
+        times = []
+        for loaded, plain in zip(read[name], unloaded):
+            try:
+                times.append(settling_time(*waves[name], waves["unloaded"], loaded["rise"], plain["rise"],
+                                           loaded["fall"] - SETTLE, SETTLE_BAND))
+            except ReadoutError as problem:
+                raise ReadoutError(f"swing_{name}.dat, window at {loaded['rise']:.4g} s: out {problem}") from None
+        settle[label] = max(times)
+        figures.append((f"settle_{label}_ns", 1e9 * settle[label]))
+    figures.append(("settle_ns", 1e9 * max(settle.values())))
 
     table = read_table(folder / "swing_unloaded.dat")
     high = logic_level(table)

@@ -4,6 +4,7 @@
 .include ../cells/sampler.sp
 .include ../cells/ota.sp
 .include ../cells/clamp.sp
+.include ../cells/driver.sp
 .include ../cells/bias.sp
 .include ../cells/level_shifter.sp
 .include ../cells/rdr_driver.sp
@@ -92,5 +93,19 @@ reset
 tran 5n 7u
 linearize out valid vrdrl vddl
 wrdata swing_high.dat out valid vrdrl vddl
+
+* 1 pF precharged to vdd
+alterparam cload=1p
+reset
+tran 5n 7u
+linearize out valid vrdrl vddl
+wrdata swing_high_1p.dat out valid vrdrl vddl
+
+* 1 pF precharged to 0 V
+alterparam precharge_high=0
+reset
+tran 5n 7u
+linearize out valid vrdrl vddl
+wrdata swing_low_1p.dat out valid vrdrl vddl
 .endc
 .end

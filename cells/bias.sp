@@ -28,7 +28,7 @@ XMp_sink2 iref_sink vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0
 XMn_ota1 iref_ota vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 * copy of the NMOS reference
 XMn_ota2 iref_ota vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-* The out driver has its own branch, because a second OTA on iref_ota would halve both currents.
+* The out driver has its own branch, the 2 uA that runs through its PMOS reference stack.
 XMn_driver1 iref_driver vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 * copy of the NMOS reference
 XMn_driver2 iref_driver vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1

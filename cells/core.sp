@@ -5,5 +5,5 @@ Xpixel vdd vss vrst rdr sel pd col pixel
 Xsampler col ota_in s1 s1_b s2 s2_b rs rs_b rr rr_b rz rz_b vrdrl vdd vss sampler
 Xota ota_in drive drive ibias en vdd vss ota
 Xclamp drive hold vrdrl cl cl_b vdd vss clamp
-Xdriver hold out out ibias_driver en vdd vss ota
+Xdriver hold out out ibias_driver en vdd vss driver
 .ends core

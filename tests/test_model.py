@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -124,6 +127,35 @@ class Testbench(unittest.TestCase):
         self.assertAlmostEqual(windows[1][0], 6.15e-6)
         self.assertAlmostEqual(windows[15][2], 0.75)
 
+    SUPPLY = ["idd_ns 50.000 9.29e-09", "en_ns rise 1250.000", "idd_ns 1250.000 7.04e-05",
+              "en_ns fall 32750.000", "idd_ns 32750.000 9.29e-09"]
+
+    def test_supply_over_the_burst(self):
+        rise, fall, changes = model.read_model_supply("\n".join(["wake_ns 1000.000"] + self.SUPPLY))
+        self.assertAlmostEqual(rise, 1.25e-6)
+        self.assertAlmostEqual(fall, 32.75e-6)
+        self.assertAlmostEqual(model.step_mean(changes, rise, fall), 70.4e-6, delta=1e-12)
+
+    def test_step_mean_weighs_each_level_by_its_time(self):
+        # 1 us at 10 uA then 3 us at 50 uA, with changes outside the window ignored
+        changes = [(0.0, 1e-9), (1e-6, 10e-6), (2e-6, 50e-6), (5e-6, 1e-9)]
+        self.assertAlmostEqual(model.step_mean(changes, 1e-6, 5e-6), 40e-6, delta=1e-12)
+        self.assertAlmostEqual(model.step_mean(changes, 0.0, 6e-6), (10e-12 + 150e-12 + 1e-15 + 1e-15) / 6e-6,
+                               delta=1e-12)
+        with self.assertRaises(ReadoutError):
+            model.step_mean(changes[1:], 0.5e-6, 5e-6)
+
+    def test_supply_without_a_whole_burst_fails(self):
+        for dropped in ("en_ns rise 1250.000", "en_ns fall 32750.000"):
+            with self.assertRaises(ReadoutError, msg=dropped):
+                model.read_model_supply("\n".join(line for line in self.SUPPLY if line != dropped))
+        with self.assertRaises(ReadoutError):
+            model.read_model_supply("\n".join(self.SUPPLY[1:]).replace("idd_ns 1250.000", "idd_ns 2000.000"))
+        with self.assertRaises(ReadoutError):
+            model.read_model_supply("\n".join(self.SUPPLY + ["en_ns rise 33000.000"]))
+        with self.assertRaises(ReadoutError):
+            model.read_model_supply("\n".join(self.SUPPLY).replace("7.04e-05", "7.04e-05x"))
+
     def test_short_or_garbled_fails(self):
         with self.assertRaises(ReadoutError):
             model.read_model_windows(self.text(15))
@@ -152,18 +184,85 @@ class Deck(unittest.TestCase):
     def test_assemble_drops_listed_cells(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
+            (folder / "header.spice").write_text("* tt\n.param vdd=5.0\n.param vddl=1.8\n")
             (folder / "cell.sp").write_text("* cell\n.subckt cell a b\nR1 a b 1k\n.ends cell\n")
             (folder / "wiring.sp").write_text("* wiring\nX1 n1 n2 cell\nA1 x y m\n.model m d_cosim simulation=\"$ROOT/lib.so\"\n")
             (folder / "deck.sp").write_text("* title\n.include cell.sp\n.include wiring.sp\n.end\n")
             (folder / "netlist.spice").write_text(".subckt CELL a b\nR1 a b 2k\n.ends\n")
-            text = model.assemble(folder / "deck.sp", "/kit/header.spice", folder / "netlist.spice", Path("/project"))
+            text = model.assemble(folder / "deck.sp", folder / "header.spice", folder / "netlist.spice", Path("/project"))
             lines = text.splitlines()
-            self.assertEqual(lines[:3], ["* title", ".include /kit/header.spice", f".include {folder / 'netlist.spice'}"])
+            self.assertEqual(lines[:3], ["* title", f".include {folder / 'header.spice'}",
+                                         f".include {folder / 'netlist.spice'}"])
             self.assertNotIn("R1 a b 1k", text)
             self.assertIn('simulation="/project/lib.so"', text)
             (folder / "deck.sp").write_text("* title\n.include missing.sp\n.end\n")
             with self.assertRaises(ReadoutError):
-                model.assemble(folder / "deck.sp", "/kit/header.spice", folder / "netlist.spice", Path("/project"))
+                model.assemble(folder / "deck.sp", folder / "header.spice", folder / "netlist.spice", Path("/project"))
+
+
+class CornerSupply(unittest.TestCase):
+    """The corner's header sets vdd and vddl, and ngspice keeps a parameter's last definition, so the
+    assembled deck must not set them again."""
+
+    HEADER = ("* ff_hot\n.param MC_MM_SWITCH=0\n.param corner_factor=1\n.option seed=1 gmin=1e-15\n.temp 85\n"
+              ".param vdd=5.5\n.param vddl=1.98\n")
+
+    def assembled(self, folder, deck=model.DECK):
+        (folder / "header.spice").write_text(self.HEADER)
+        (folder / "netlist.spice").write_text("* no cells\n")
+        return model.assemble(deck, folder / "header.spice", folder / "netlist.spice", model.ROOT)
+
+    @staticmethod
+    def top_level_parameters(text):
+        """The .param cards of the assembled deck outside subcircuits, in order."""
+        found, depth = [], 0
+        for card in model.cards(text.splitlines()):
+            word = card.split()[0].lower()
+            depth += {".subckt": 1, ".ends": -1}.get(word, 0)
+            if depth == 0 and word == ".param":
+                found.append(card)
+        return found
+
+    def test_deck_leaves_the_header_supply(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = self.assembled(Path(folder))
+        body = text.split("\n", 3)[3]
+        self.assertFalse(model.parameter_names(body.splitlines()) & {"vdd", "vddl", "mc_mm_switch", "corner_factor"})
+        self.assertIn("vrdrl", model.parameter_names(body.splitlines()))
+
+    @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
+    def test_ngspice_reads_the_header_supply(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            text = self.assembled(folder)
+            lines = text.splitlines()
+            probe = lines[:2] + self.top_level_parameters(text)
+            probe += ["Vdd a 0 {vdd}", "Ra a 0 1k", "Vddl b 0 {vddl}", "Rb b 0 1k",
+                      ".control", "op", "print v(a) v(b)", ".endc", ".end"]
+            (folder / "probe.sp").write_text("\n".join(probe) + "\n")
+            run = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True)
+        printed = dict(re.findall(r"^v\((\w)\) = (\S+)", run.stdout, re.M))
+        self.assertAlmostEqual(float(printed["a"]), 5.5, places=6)
+        self.assertAlmostEqual(float(printed["b"]), 1.98, places=6)
+
+    def test_deck_that_sets_the_supply_fails(self):
+        deck = model.DECK.read_text()
+        for extra in (".param vdd=5", ".param vrst=4.5 VDDL=1.8", "+ vrdrl=2.2 vddl={1.8}", "alterparam vdd=4.5",
+                      ".param mc_mm_switch=1"):
+            with self.subTest(extra=extra), tempfile.TemporaryDirectory() as folder:
+                folder = Path(folder)
+                edited = deck.replace(".param vrst=4.5 vrdrl=2.2 twake=1u",
+                                      ".param vrst=4.5 vrdrl=2.2 twake=1u\n" + extra)
+                edited = edited.replace(".include column_fixture.sp",
+                                        f".include {model.ROOT / 'benches' / 'column_fixture.sp'}")
+                (folder / "model.sp").write_text(edited)
+                with self.assertRaises(ReadoutError) as raised:
+                    self.assembled(folder, folder / "model.sp")
+                self.assertIn("header", str(raised.exception))
+
+    def test_own_parameters_pass(self):
+        self.assertEqual(model.parameter_names([".param a=1 b={vdd*2}", "+ c='vddl/2'", "* .param vdd=1",
+                                                "alterparam i3=70e-9"]), {"a", "b", "c", "i3"})
 
 
 if __name__ == "__main__":

@@ -53,6 +53,33 @@ def burst(levels, vddl=1.8, vrdrl=2.2, held=None, period=1.8e-6, asleep=True, wa
     return table
 
 
+def settled(table, amplitudes, tau=15e-9, period=1.8e-6):
+    """Adds amplitudes[row] * exp(-t / tau) to out in each row's valid window of a burst() table, t
+    counted from valid's rise, which the readout puts half a step before the first high sample."""
+    start = 0.5e-6
+    for k, t in enumerate(table["time"]):
+        row, phase = divmod(t - start, period) if t >= start else (-1, 0.0)
+        row = int(row)
+        if 0 <= row < len(amplitudes) and 0.6e-6 <= phase < 1.1e-6:
+            table["out"][k] += amplitudes[row] * math.exp(-(phase - 0.6e-6 + STEP / 2) / tau)
+    return table
+
+
+LOADED = {"low": -0.9, "high": 0.5, "low_1p": -1.3, "high_1p": 0.7}
+
+
+def write_loads(folder, levels, kicks=None, taus=None):
+    """The four loaded swing runs, each settling from LOADED[name] volts at valid's rise with the time
+    constant taus[name] (15 ns unless given, a number or one per row) and kicked as kicks[name]."""
+    kicks, taus = kicks or {}, taus or {}
+    for name, amplitude in LOADED.items():
+        tau = taus.get(name, 15e-9)
+        table = burst(levels, kick=kicks.get(name, (1.0, 0.0)))
+        for row, row_tau in enumerate(tau if isinstance(tau, list) else [tau] * len(levels)):
+            settled(table, [amplitude if k == row else 0.0 for k in range(len(levels))], row_tau)
+        write(folder, f"swing_{name}.dat", table)
+
+
 class Tables(unittest.TestCase):
     def test_reads_columns(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -162,11 +189,13 @@ class Rows(unittest.TestCase):
         dark[0] += 0.030
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "column_ic0.dat", burst(self.LEVELS))
-            write(folder, "column_dark.dat", burst(dark))
+            write(folder, "column_dark.dat", burst(dark[:1]))
+            Checkerboard.write_reads(folder, {9: -0.0013})
             figures = dict(readout.column_bench(Path(folder)))
             self.assertEqual(figures["rows_in_order"], 16)
             self.assertAlmostEqual(figures["active_ua"], 40, delta=0.1)
             self.assertAlmostEqual(figures["dark_step_mv"], 30, delta=0.01)
+            self.assertAlmostEqual(figures["checker_error_mv"], 1.3, delta=0.01)
 
     def test_column_bench_needs_the_dark_run(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -184,35 +213,50 @@ class Rows(unittest.TestCase):
         self.assertAlmostEqual(figures["first_valid_us"], 2.7, delta=0.01)
         self.assertAlmostEqual(figures["row_us"], 1.8, delta=0.01)
         self.assertAlmostEqual(figures["row0_error_mv"], 10, delta=0.01)
+        self.assertAlmostEqual(figures["row0_offset_mv"], 10, delta=0.01)
+
+    def test_first_row_offset_leaves_out_the_last_row(self):
+        levels = [0.5] * 16
+        levels[0], levels[15] = 0.4997, 0.5008
+        self.assertAlmostEqual(readout.first_row_offset(levels), -0.0003, delta=1e-9)
+        levels[0] = 0.5003
+        self.assertAlmostEqual(readout.first_row_offset(levels), 0.0003, delta=1e-9)
+
+    def test_first_row_offset_takes_the_median(self):
+        levels = [0.5] * 16
+        levels[5], levels[9] = 0.52, 0.49
+        levels[0] = 0.501
+        self.assertAlmostEqual(readout.first_row_offset(levels), 0.001, delta=1e-9)
+
+    def test_first_row_offset_needs_sixteen_rows(self):
+        with self.assertRaises(readout.ReadoutError):
+            readout.first_row_offset([0.5] * 15)
 
     SWING_NODES = {"col": [(1.6, 0.9), (1.3, 0.85)], "pd0": [(3.3, 2.2), (3.0, 2.1)],
                    "pd1": [(3.1, 2.0), (2.7, 2.15)]}
 
     def test_swing_bench_from_files(self):
+        # kicks before the read point stay inside the settling band, or out would count as unsettled
         levels = [0.45, 0.05]
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "swing_unloaded.dat", burst(levels, nodes=self.SWING_NODES))
-            write(folder, "swing_low.dat", burst(levels, kick=(1.0e-6, -0.0004)))
-            write(folder, "swing_high.dat", burst(levels, kick=(1.0e-6, 0.0015)))
+            write_loads(folder, levels, kicks={"low": (1.0e-6, -0.0004), "high": (1.0e-6, 0.0009)})
             figures = dict(readout.swing_bench(Path(folder)))
             self.assertAlmostEqual(figures["corrected_swing_mv"], 400, delta=0.01)
-            self.assertAlmostEqual(figures["load_error_mv"], 1.5, delta=0.01)
+            self.assertAlmostEqual(figures["load_error_mv"], 0.9, delta=0.01)
             # the same errors in the other order
-            write(folder, "swing_low.dat", burst(levels, kick=(1.0e-6, 0.0015)))
-            write(folder, "swing_high.dat", burst(levels, kick=(1.0e-6, -0.0004)))
+            write_loads(folder, levels, kicks={"low": (1.0e-6, 0.0009), "high": (1.0e-6, -0.0004)})
             figures = dict(readout.swing_bench(Path(folder)))
-            self.assertAlmostEqual(figures["load_error_mv"], 1.5, delta=0.01)
+            self.assertAlmostEqual(figures["load_error_mv"], 0.9, delta=0.01)
             # a kick after the read point is the load switch opening, and is not counted
-            write(folder, "swing_low.dat", burst(levels, kick=(1.095e-6, 0.0015)))
-            write(folder, "swing_high.dat", burst(levels, kick=(1.095e-6, 0.0015)))
+            write_loads(folder, levels, kicks={"low": (1.095e-6, 0.0015), "high": (1.095e-6, 0.0015)})
             figures = dict(readout.swing_bench(Path(folder)))
             self.assertAlmostEqual(figures["load_error_mv"], 0.0, delta=0.01)
 
     def test_swing_bench_levels(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "swing_unloaded.dat", burst([0.45, 0.05], nodes=self.SWING_NODES))
-            write(folder, "swing_low.dat", burst([0.45, 0.05]))
-            write(folder, "swing_high.dat", burst([0.45, 0.05]))
+            write_loads(folder, [0.45, 0.05])
             figures = dict(readout.swing_bench(Path(folder)))
         want = {"sn_signal_1p_v": 3.3, "sn_reference_1p_v": 2.2, "sn_signal_1u_v": 2.7, "sn_reference_1u_v": 2.15,
                 "col_signal_1p_v": 1.6, "col_reference_1p_v": 0.9, "col_signal_1u_v": 1.3,
@@ -231,10 +275,17 @@ class Rows(unittest.TestCase):
     def test_swing_bench_needs_every_run(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "swing_unloaded.dat", burst([0.45, 0.05], nodes=self.SWING_NODES))
-            write(folder, "swing_low.dat", burst([0.45, 0.05]))
+            write_loads(folder, [0.45, 0.05])
+            (Path(folder) / "swing_high_1p.dat").unlink()
             with self.assertRaises(readout.ReadoutError):
                 readout.swing_bench(Path(folder))
+            write_loads(folder, [0.45, 0.05])
             write(folder, "swing_high.dat", burst([0.45, 0.05, 0.02]))
+            with self.assertRaises(readout.ReadoutError):
+                readout.swing_bench(Path(folder))
+            write_loads(folder, [0.45, 0.05])
+            path = Path(folder) / "swing_low_1p.dat"
+            path.write_text(path.read_text().replace("1.800000000e+00", "1.8x", 1))
             with self.assertRaises(readout.ReadoutError):
                 readout.swing_bench(Path(folder))
 
@@ -243,6 +294,131 @@ class Rows(unittest.TestCase):
             self.assertEqual(readout.main(["readout.py", "column", folder]), 1)
             self.assertEqual(readout.main(["readout.py", "mc", folder]), 1)
 
+
+class Checkerboard(unittest.TestCase):
+    # uniform reads far apart, so that a row judged against the wrong one is plain
+    UNIFORM = {"1p": [0.80 + 0.0001 * row for row in range(16)], "1u": [0.40 - 0.0001 * row for row in range(16)]}
+
+    @classmethod
+    def checker(cls, errors):
+        """The checkerboard's levels, row 0 at 1 pA, each row off its uniform level by errors[row] volts."""
+        return [cls.UNIFORM["1u" if row % 2 else "1p"][row] + errors.get(row, 0.0) for row in range(16)]
+
+    @classmethod
+    def write_reads(cls, folder, errors, checker_rows=16):
+        write(folder, "column_checker.dat", burst(cls.checker(errors)[:checker_rows]))
+        write(folder, "column_uniform_1p.dat", burst(cls.UNIFORM["1p"]))
+        write(folder, "column_uniform_1u.dat", burst(cls.UNIFORM["1u"]))
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(readout.checker_error(self.checker({5: 0.0015, 8: -0.0004}), self.UNIFORM), 0.0015,
+                               delta=1e-9)
+        self.assertAlmostEqual(readout.checker_error(self.checker({}), self.UNIFORM), 0.0, delta=1e-9)
+
+    def test_worst_in_either_order_and_sign(self):
+        for errors in ({3: 0.0007, 6: -0.0012}, {3: -0.0012, 6: 0.0007}, {3: 0.0012, 6: -0.0007},
+                       {0: -0.0012, 15: 0.0007}, {0: 0.0007, 15: 0.0012}):
+            with self.subTest(errors=errors):
+                self.assertAlmostEqual(readout.checker_error(self.checker(errors), self.UNIFORM), 0.0012, delta=1e-9)
+
+    def test_short_or_missing_read_fails(self):
+        with self.assertRaises(readout.ReadoutError):
+            readout.checker_error(self.checker({})[:15], self.UNIFORM)
+        with self.assertRaises(readout.ReadoutError):
+            readout.checker_error(self.checker({}), {"1p": self.UNIFORM["1p"]})
+        with self.assertRaises(readout.ReadoutError):
+            readout.checker_error(self.checker({}), dict(self.UNIFORM, **{"1n": self.UNIFORM["1p"]}))
+        with self.assertRaises(readout.ReadoutError):
+            readout.checker_error(self.checker({}), dict(self.UNIFORM, **{"1u": self.UNIFORM["1u"] + [0.39]}))
+
+    def test_column_bench_needs_every_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "column_ic0.dat", burst(Rows.LEVELS))
+            write(folder, "column_dark.dat", burst(Rows.LEVELS[:1]))
+            self.write_reads(folder, {}, checker_rows=15)
+            with self.assertRaises(readout.ReadoutError):
+                readout.column_bench(Path(folder))
+            self.write_reads(folder, {})
+            (Path(folder) / "column_uniform_1u.dat").unlink()
+            with self.assertRaises(readout.ReadoutError):
+                readout.column_bench(Path(folder))
+            self.write_reads(folder, {})
+            path = Path(folder) / "column_uniform_1p.dat"
+            path.write_text(path.read_text().replace("1.800000000e+00", "1.8x", 1))
+            with self.assertRaises(readout.ReadoutError):
+                readout.column_bench(Path(folder))
+            self.write_reads(folder, {})
+            write(folder, "column_dark.dat", burst([]))
+            with self.assertRaises(readout.ReadoutError):
+                readout.column_bench(Path(folder))
+
+
+class Settling(unittest.TestCase):
+    LEVELS = [0.45, 0.05]
+
+    @staticmethod
+    def settle(tau, amplitude):
+        return 1e9 * tau * math.log(abs(amplitude) / 1e-3)
+
+    def bench(self, taus):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "swing_unloaded.dat", burst(self.LEVELS, nodes=Rows.SWING_NODES))
+            write_loads(folder, self.LEVELS, taus=taus)
+            return dict(readout.swing_bench(Path(folder)))
+
+    def test_known_answer(self):
+        # out 0.9 V low, settling with 15 ns: 15 ln 900 = 102.0 ns after valid's rise
+        figures = self.bench({"high": 10e-9})
+        self.assertAlmostEqual(figures["settle_0p5_low_ns"], self.settle(15e-9, LOADED["low"]), delta=0.3)
+        self.assertAlmostEqual(figures["settle_0p5_high_ns"], self.settle(10e-9, LOADED["high"]), delta=0.3)
+        self.assertAlmostEqual(figures["settle_1p_low_ns"], self.settle(15e-9, LOADED["low_1p"]), delta=0.3)
+        self.assertAlmostEqual(figures["settle_1p_high_ns"], self.settle(15e-9, LOADED["high_1p"]), delta=0.3)
+        self.assertAlmostEqual(figures["settle_ns"], self.settle(15e-9, LOADED["low_1p"]), delta=0.3)
+
+    def test_worst_row_in_either_order(self):
+        for taus in ([12e-9, 20e-9], [20e-9, 12e-9]):
+            with self.subTest(taus=taus):
+                figures = self.bench({"high_1p": taus})
+                self.assertAlmostEqual(figures["settle_1p_high_ns"], self.settle(20e-9, LOADED["high_1p"]), delta=0.3)
+
+    def test_worst_load_in_either_order(self):
+        for slow in ("high", "low_1p"):
+            with self.subTest(slow=slow):
+                figures = self.bench({slow: 25e-9})
+                self.assertAlmostEqual(figures["settle_ns"], self.settle(25e-9, LOADED[slow]), delta=0.3)
+
+    def test_offset_from_each_runs_own_rise(self):
+        # the reference run's window starts 40 ns later, and its own ramp is matched at the same offset
+        time = [1e-9 * k for k in range(0, 400)]
+        reference = [0.01 * max(0.0, t - 140e-9) * 1e9 for t in time]
+        loaded = [0.01 * max(0.0, t - 100e-9) * 1e9 + (0.05 * math.exp(-(t - 100e-9) / 10e-9) if t >= 100e-9 else 0.0)
+                  for t in time]
+        found = readout.settling_time(time, loaded, (time, reference), 100e-9, 140e-9, 350e-9, 1e-3)
+        self.assertAlmostEqual(1e9 * found, 10 * math.log(50), delta=0.1)
+
+    def test_switch_kick_after_the_read_point_is_left_out(self):
+        # valid falls 500 ns after its rise, and out is read 20 ns before that
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "swing_unloaded.dat", burst(self.LEVELS, nodes=Rows.SWING_NODES))
+            write_loads(folder, self.LEVELS, kicks={"low_1p": (1.085e-6, 0.02)})
+            figures = dict(readout.swing_bench(Path(folder)))
+            self.assertAlmostEqual(figures["settle_1p_low_ns"], self.settle(15e-9, LOADED["low_1p"]), delta=0.3)
+            write_loads(folder, self.LEVELS, kicks={"low_1p": (1.07e-6, 0.02)})
+            with self.assertRaises(readout.ReadoutError):
+                readout.swing_bench(Path(folder))
+
+    def test_unsettled_out_fails(self):
+        # 0.9 V with 100 ns is still 7 mV off when out is read, 480 ns after valid's rise
+        with self.assertRaises(readout.ReadoutError):
+            self.bench({"low": 100e-9})
+
+    def test_undisturbed_out_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "swing_unloaded.dat", burst(self.LEVELS, nodes=Rows.SWING_NODES))
+            write_loads(folder, self.LEVELS)
+            write(folder, "swing_high.dat", burst(self.LEVELS))
+            with self.assertRaises(readout.ReadoutError):
+                readout.swing_bench(Path(folder))
 
 class FixedPattern(unittest.TestCase):
     @staticmethod
