@@ -6,8 +6,9 @@ from draw import (Canvas, contact, edge_pin, main, middle, mim, mos, outline, re
 DRIVER_WIDTH = 43.4
 DRIVER_HEIGHT = 22.0
 
-PITCH = 1.29        # finger pitch of an l = 1 device
-ROW_X = 5.3         # left end of the xtop row
+PITCH = 1.29         # finger pitch of an l = 1 device
+ROW_X = 5.3          # left end of the xtop row
+POWER_DOWN_X = 16.8  # left end of the en inverter, right of the bottom pair
 
 
 def draw_driver(layout):
@@ -30,7 +31,7 @@ def draw_driver(layout):
     # contact() leave them 0.08 apart.
     spine = contact(canvas, tap(canvas, "n", 1.0, 6.75, 1.45, 21.2))
     top_tap = contact(canvas, tap(canvas, "n", 1.45, 20.75, 18.5, 21.2))
-    tap(canvas, "n", 1.45, 6.75, 14.3, 7.2)
+    tap(canvas, "n", 1.45, 6.75, POWER_DOWN_X + 0.5, 7.2)
     canvas.box("li", 1.04, 20.79, 1.6, 21.16)
     canvas.box("met1", spine[0], 20.76, 1.6, 21.19)
     canvas.box("li", 1.04, 6.79, 1.6, 7.16)
@@ -144,6 +145,45 @@ def draw_driver(layout):
     for x in (ng_x, x_of(source), x_of(bottom.sd[0])):
         via(canvas, x, 2.5, "met1", "met2")
     canvas.box("met2", ng_x - 0.16, 2.35, x_of(bottom.sd[0]) + 0.16, 2.65)
+
+    # power-down of the nmos side
+    # The inverter's pmos sits in the corner of the vdd well on the bottom tap. The pull-downs
+    # share their source and take en_b from a strap under them, next to the substrate rail.
+    inverter_p = mos(canvas, "p", POWER_DOWN_X, 7.75, 0.42, 0.5)
+    inverter_n = mos(canvas, "n", POWER_DOWN_X, 1.35, 0.42, 0.5)
+    pull_down = mos(canvas, "n", POWER_DOWN_X + 1.75, 1.9, 0.42, 0.5, 2, "b")
+    vdd_strip = inverter_p.sd[0]
+    canvas.box("li", vdd_strip[0], 7.1, vdd_strip[2], vdd_strip[1] + 0.1)
+    for strip in (inverter_n.sd[0], pull_down.sd[1]):
+        contact(canvas, strip)
+        canvas.box("met1", x_of(strip) - 0.115, 0.31, x_of(strip) + 0.115, strip[3])
+
+    # en from the enable switches' bus, down past both gates
+    en_x = POWER_DOWN_X - 0.6
+    for device in (inverter_p, inverter_n):
+        strap = device.gate_top
+        canvas.box("li", en_x - 0.085, strap[1], strap[0], strap[3])
+        via(canvas, en_x, middle(strap)[1], "li", "met1")
+    wire(canvas, "met1", [(en_x, 11.9), (en_x, middle(inverter_n.gate_top)[1])], 0.17)
+    via(canvas, en_x, 11.9, "met1", "met2")
+    canvas.box("met2", middle(enable_pg.gate_bottom)[0], 11.75, en_x + 0.16, 12.05)
+
+    # en_b
+    for strip in (inverter_p.sd[1], inverter_n.sd[1]):
+        contact(canvas, strip)
+    x = x_of(inverter_n.sd[1])
+    canvas.box("met1", x - 0.115, inverter_n.sd[1][1], x + 0.115, inverter_p.sd[1][3])
+    canvas.box("li", inverter_n.sd[1][0], pull_down.gate_bottom[1], pull_down.gate_bottom[0],
+               pull_down.gate_bottom[3])
+
+    # pull-down drains onto the ng and nbot buses
+    for k, y, bus_start in ((0, 2.5, x_of(bottom.sd[0])), (2, 4.0, x_of(nbot))):
+        strip = pull_down.sd[k]
+        x = x_of(strip)
+        contact(canvas, strip)
+        canvas.box("met1", x - 0.115, min(y, strip[1]), x + 0.115, max(y, strip[3]))
+        via(canvas, x, y, "met1", "met2")
+        canvas.box("met2", bus_start, y - 0.15, x + 0.16, y + 0.15)
 
     # out on met3, from the nmos drains up to the pmos drains and along the bottom to the caps
     out_x = x_of(output_n.sd[3])
