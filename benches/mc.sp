@@ -20,6 +20,11 @@ Iph13 pd13 phgnd {iph}
 Iph14 pd14 phgnd {iph}
 Iph15 pd15 phgnd {iph}
 
+* sample capacitors and the OTA input start empty
+* In sleep they float on leakage alone, and in one mismatch sample at ss_cold the operating point
+* then failed and fell back to a transient start that left every 1 pA sense node 0.17 V low.
+.ic v(xcore.xsampler.cs)=0 v(xcore.xsampler.cr)=0 v(xcore.ota_in)=0
+
 * Every transient stops once row 15's valid window has closed.
 .control
 set wr_vecnames
