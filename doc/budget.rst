@@ -67,14 +67,16 @@ Currents
 --------
 
 Active current is the mean of vdd, vrdrh, vrdrl and vrst from en rising to en falling in the column
-bench, less the photocurrents, which return through a separate source. It is 70.4 uA at tt,
-50.7 uA at ss_cold and 99.2 uA at ff_hot, against 80 uA at tt. The first build drew 43.0 uA at tt
-(about 25 uA for the OTA with its 2 uA reference, 8 uA for the column sink, 4 uA for the rest of
-the bias and 6 uA for the level shifters and RDR drivers while they switch), so the out driver, a
-second copy of the OTA at the same current, and its bias branch add about 27 uA and leave 9.6 uA of
-margin. We kept the driver at full current because a 0.5 pF load precharged to 0 V now takes about
-150 ns of the 300 ns valid window to settle at tt, and by its slew rate alone half the current would
-about double that. The leaner driver was not simulated.
+bench, less the photocurrents, which return through a separate source. It is 64.5 uA at tt,
+46.0 uA at ss_cold, 90.3 uA at ff_hot and 59.1 uA at ss_hot, against 80 uA at tt. The
+first build drew 43.0 uA at tt (about 25 uA for the OTA with its 2 uA reference, 8 uA for the
+column sink, 4 uA for the rest of the bias and 6 uA for the level shifters and RDR drivers while
+they switch). The out driver was first a second copy of the OTA (70.4 uA in all at tt). The
+class-AB driver that replaced it draws 19.4 uA at tt with its 2 uA reference, against 26.5 uA for
+the copy, of which 8.7 uA run in its output stage (``signoff sim signoff/burstpixelcolumn.toml
+column --corner tt --schematic``, 63.3 uA in all). A switched load pulls both output gates through
+the split Miller capacitance, and one output device then carries up to about 0.6 mA, so 1 pF from
+either rail settles within 92 ns.
 
 The OTA's rising slew into the 1.2 to 1.3 pF that it sees while cl is closed is 8 to 11 V/us, below
 the plan's 15 V/us. Its largest step (about 1.2 V) still settles well within the 600 ns that cl is

@@ -47,10 +47,10 @@ Pins
      - 10 MHz clock, asynchronous reset (low), burst request
    * - out
      - 1.2 to 2.2 V
-     - corrected sample, read as vrdrl - out while valid is high. Driven by the out driver during a
-       burst, which settles a sampling load of 0.5 pF switched on at valid's rise from either rail
-       to within 1 mV before valid falls. High impedance in sleep, where it keeps whatever its load
-       holds.
+     - corrected sample, read as vrdrl - out while valid is high. Driven by the class-AB out
+       driver during a burst, which settles a sampling load of up to 1 pF switched on at valid's
+       rise from either rail to within 1 mV in 92 ns at most. High impedance in sleep, where
+       it keeps whatever its load holds.
    * - valid, busy
      - vddl
      - out is valid, a burst is running
@@ -83,12 +83,13 @@ Operating conditions
    * - Photocurrent of a pixel
      - 1 pA to 1 uA, on a photodiode of 35 fF
    * - Load on out
-     - up to 0.5 pF, switched on at valid's rise from either rail
+     - up to 1 pF, switched on at valid's rise from either rail
    * - Interval between bursts
      - at least 5 ms where pixels sit near 1 pA (see Pixel recovery)
 
 The corners of every figure below are tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V, 1.62 V, -20 C,
-resistors and capacitors high) and ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and capacitors low).
+resistors and capacitors high), ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and capacitors low) and
+ss_hot (ss, 4.5 V, 1.62 V, 85 C, resistors and capacitors high).
 
 Operation
 ---------
@@ -96,10 +97,14 @@ Operation
 A burst starts on a rising edge of wake_req, which is synchronised in two flip-flops. The request
 must stay high until busy rises, and it must be seen low again before another burst can start, so a
 request held high gives one burst and no more. en and busy rise two clock cycles after the edge is
-caught. For 20 cycles the bias and the OTA settle while s1, s2, rz and cl are closed with no row
-selected, so Cs, Cr, the OTA input and the clamp node start every burst from known levels. Rows 0
-to 15 follow, 18 cycles each, and one more period completes row 15. en and busy fall one cycle
-after the last valid window closes, and every output of the sequencer is then 0.
+caught. For 20 cycles the bias and the OTA settle, and the sample capacitors are brought to the
+levels that a previous row would have left on them. Cs is emptied onto the idle column line while
+Cr and the OTA input are held at vrdrl (cycles 0 to 13), rs and rr then share the two capacitors to
+about 1.1 V, near a reference level (cycles 15 and 16), and row 0 is selected from cycle 17 with s1
+closed from cycle 18, so Cs tracks row 0's signal until cycle 7 of its own period. cl is closed
+throughout, so out starts every burst at vrdrl. Rows 0 to 15 follow, 18 cycles each, and one more
+period completes row 15, in which row 0 is selected again as if it were the next row. en and busy
+fall one cycle after the last valid window closes, and every output of the sequencer is then 0.
 
 .. list-table:: Row timing, cycle numbers within the 18-cycle period of row i
    :header-rows: 1
@@ -114,9 +119,9 @@ after the last valid window closes, and every output of the sequencer is then 0.
      - rdr high (row i's RDR line to vrdrl), cl high (clamp node to vrdrl), rz high (ota_in to
        vrdrl)
    * - 9
-     - rz low
+     - rz low, s2 high (Cr tracks the reference)
    * - 10
-     - rs high (OTA follows Cs), s2 high (Cr tracks the reference)
+     - rs high (OTA follows Cs)
    * - 12
      - s2 low
    * - 13
@@ -136,21 +141,21 @@ after the last valid window closes, and every output of the sequencer is then 0.
 
 valid is high for three cycles (300 ns). rr stays closed until two cycles after valid falls, so out
 is driven from Cr through both amplifiers for the whole window, and valid falls on an edge on which
-no other strobe switches. A consumer can therefore sample out anywhere in the window or on valid's
-falling edge. The first valid sample comes 43 cycles after the clock edge that catches the request,
+no other strobe switches. With a sampling load of up to 1 pF switched on at valid's rise from either
+rail, out settles to 1 mV within 92 ns at every corner (swing bench), so a consumer can sample
+out anywhere from 150 ns after valid's rise to valid's falling edge. The first valid sample comes 43 cycles after the clock edge that catches the request,
 and each further one 18 cycles later.
 
 Characteristics
 ---------------
 
-Minimum and maximum are taken over tt, ss_cold and ff_hot, with the corner that gives them. The
-source says what was simulated. "Extracted" is the drawn core and the sixteen drawn pixels from
+Minimum and maximum are taken over tt, ss_cold, ff_hot and ss_hot, with the corner that gives them.
+The source says what was simulated. "Extracted" is the drawn core and the sixteen drawn pixels from
 their extraction, with the column sink, bias, level shifters and RDR drivers as schematics.
 "Schematic" is the bias and the sink alone. Every figure comes from ``.ci/run`` (``make check``) on
-a clean clone of commit 0c02f41 with an empty HOME and the locked files beside it (repeated at
-commit 6f14d10 with the same figures), except the noise
-estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone brought to commit
-5398327, whose noise bench spaces the two samples correctly.
+a clean clone of commit d7d9d9d with an empty HOME and the locked files beside it, except the noise
+estimate, which comes from ``make noise CORNER=tt|ss|ff`` at commit 5398327, before the class-AB
+driver, and was not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +170,19 @@ estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone brou
    * - Corrected swing, 1 pA to 1 uA (mV)
      - 407 (ss_cold)
      - 455
-     - 504 (ff_hot)
+     - 503 (ff_hot)
      - at least 250
      - extracted, swing bench
    * - Residual FPN, worst of 1 pA, 1 nA and 1 uA and of 6 samples (% of swing)
      - 0.30 (ff_hot)
-     - 0.33
+     - 0.32
      - 0.37 (ss_cold)
      - at most 1.5 (0.6 stretch)
      - extracted, mc bench
    * - FPN reduction, least of 1 pA, 1 nA and 1 uA and of 6 samples (%)
-     - 85.9 (ff_hot)
-     - 86.2
-     - 86.2 (tt)
+     - 86.9 (ss_hot)
+     - 88.8
+     - 88.8 (tt)
      - at least 75
      - extracted, mc bench
    * - Temporal noise of one corrected sample, estimate (mV rms)
@@ -185,7 +190,7 @@ estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone brou
      - 0.88
      - 1.00 (ff_hot, 1 nA)
      -
-     - extracted core with schematic sink and bias, noise bench
+     - extracted core with schematic sink and bias, noise bench (commit 5398327, OTA-copy driver)
    * - Wake request edge to first valid sample (us)
      - 4.35
      - 4.35
@@ -201,13 +206,13 @@ estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone brou
    * - Bias start-up to 95 %, power-down release or supply ramp (us)
      - 0.20 (ff_hot)
      - 0.22
-     - 0.23 (ss_cold)
+     - 0.25 (ss_hot)
      - at most 2
      - schematic, bias bench
    * - Sink current back within 5 % after a 1 us dip of vdd to 1 V with en high (us)
-     - 0.155 (ff_hot)
-     - 0.176
-     - 0.19 (ss_cold)
+     - 0.16 (ff_hot)
+     - 0.18
+     - 0.21 (ss_hot)
      - at most 2
      - schematic, bias bench
    * - Column sink current (uA)
@@ -217,52 +222,67 @@ estimate, which comes from ``make noise CORNER=tt|ss|ff`` in the same clone brou
      -
      - schematic, bias bench
    * - Active current of vdd, vrdrh, vrdrl and vrst, photocurrent excluded (uA)
-     - 50.7 (ss_cold)
-     - 70.4
-     - 99.2 (ff_hot)
+     - 46.0 (ss_cold)
+     - 64.5
+     - 90.3 (ff_hot)
      - at most 80 at tt
      - extracted, column bench
    * - Power-down current, all five supplies, dark, clock stopped (nA)
      -
      -
-     - 16.8 (ff_hot)
+     - 18.2 (ff_hot)
      - at most 200 at ff_hot
      - extracted readout, sequencer as kit cells on transistors, powerdown bench
-   * - Phase margin, worst of the OTA (clamp load, ota_in at 0.8 and 2.2 V) and the out driver
-       (0.5 pF and no load, input at 1.15 and 2.35 V) (deg)
+   * - Phase margin, worst of the OTA (clamp load, ota_in at 0.8 and 2.2 V) and the out driver (no load and 0.5 pF, input at 1.15 and 2.35 V) (deg)
      - 78.1 (ff_hot)
-     - 78.1
-     - 79.6 (ss_cold)
+     - 78.2
+     - 81.2 (ss_hot)
      - at least 55
-     - extracted OTA, schematic bias, ota bench
+     - extracted OTA and driver, schematic bias, ota bench
+   * - Phase margin, out driver with 1 pF and no load, input at 1.15 and 2.35 V (deg)
+     - 69.0 (ff_hot)
+     - 71.9
+     - 74.2 (ss_cold)
+     - at least 55 (own row)
+     - as above
    * - Unity-gain frequency, OTA with the clamp load (MHz)
-     - 9.1 (ss_cold)
+     - 8.6 (ss_hot)
      - 11.3
-     - 14.1 (ff_hot)
+     - 14.6 (ff_hot)
      -
      - as above
-   * - Unity-gain frequency, out driver with 0.5 pF (MHz)
-     - 11.0 (ss_cold)
-     - 13.5
-     - 17.0 (ff_hot)
+   * - Unity-gain frequency, out driver, no load to 1 pF (MHz)
+     - 8.1 (ss_hot)
+     - 10.7 to 11.6
+     - 15.2 (ff_hot)
      -
      - as above
-   * - out with 0.5 pF switched on at valid's rise from either rail, against no load, 20 ns
-       before valid falls (mV)
-     - 0.010 (tt)
-     - 0.010
-     - 0.026 (ff_hot)
+   * - Settling of out to 1 mV after 0.5 pF or 1 pF is switched on at valid's rise from either rail (ns)
+     - 63.7 (ff_hot)
+     - 70.3
+     - 91.6 (ss_cold)
+     - at most 150 (own row)
+     - extracted, swing bench
+   * - out with 0.5 pF switched on at valid's rise from either rail, against no load, 20 ns before valid falls (mV)
+     - 0.0013 (ss_cold)
+     - 0.011
+     - 0.027 (ff_hot)
      - at most 1
      - extracted, swing bench
-   * - Row 0 against row 15 at equal photocurrent, worst of 1 nA (capacitors from either rail)
-       and 1 pA (mV)
-     - 0.27 (tt)
-     - 0.27
-     - 0.68 (ss_cold)
+   * - Row 0 against row 15 at equal photocurrent, worst of 1 nA (capacitors from either rail) and 1 pA (mV)
+     - 0.28 (ss_cold)
+     - 0.65
+     - 0.65 (tt)
      - at most 2
      - extracted, wake bench
+   * - Checkerboard (1 pA and 1 uA in alternate rows) against uniform reads, worst row (mV)
+     - 0.56 (ss_hot)
+     - 1.08
+     - 1.08 (tt)
+     - at most 2 (own row)
+     - extracted, column bench
    * - Model against transistors, worst of the five check photocurrents (mV)
-     - 4.1 (ff_hot)
+     - 4.0 (ff_hot)
      - 5.3
      - 5.3 (tt)
      - at most 10
@@ -272,7 +292,7 @@ Where tt is itself the extreme, the minimum or maximum repeats its value. The ac
 estimate are read from the logs of their benches in the same run; every other figure is in its row
 table. The temporal-noise estimate is about 0.19 % of the corrected swing at tt, against a residual
 FPN of 0.33 %, so the fixed pattern is still the larger error of a single corrected sample. The drawn core is
-64.9 x 143.4 um, with the pixel at a 15 um pitch.
+64.9 x 146.9 um, with the pixel at a 15 um pitch, and the out driver cell 43.4 x 22.0 um.
 
 .. image:: transfer.png
 
@@ -467,7 +487,7 @@ sense node, so every simulation of this macro runs with gmin = 1 fS.
 Layout
 ------
 
-The core is drawn by ``layout/core_layout.py`` and passes the kit's KLayout DRC deck, Magic's full
+The core is drawn by the files in ``layout/`` (one a cell, assembled by ``layout/core.py``) and passes the kit's KLayout DRC deck, Magic's full
 DRC and netgen LVS for each of its cells and for the whole (``signoff run signoff/core.toml``). The
 cells are stacked with the pixel on top, so pixels 1 to 15 continue the column line upward at the
 same 15 um pitch. The row lines (rdr, vrst, sel) run across the pixel on met1 and enter the core at

@@ -260,3 +260,85 @@ The first version of the bench also took the signal and reference samples as 400
 s1 as opening at cycle 8, where it opens at cycle 7. The flicker noise that the double sampling
 leaves grows with the spacing, so the estimate at tt rose from 0.87 to 0.88 mV with the correct
 500 ns (``make noise`` at commits 0c02f41 and 5398327).
+
+Row 0 read 3 to 4 mV off the others at ss_hot
+---------------------------------------------
+
+With the slow-hot corner added, the wake bench (``signoff sim signoff/burstpixelcolumn.toml wake
+--corner ss_hot``, commit ecbc42b) printed ``row0_error_mv`` of 3.09 to 3.76 mV against 2 mV, and the
+first sample within 2 mV of row 15 was row 1's, at 6.15 us against 5 us.
+
+A copy of the deck that saved the sampler's nodes showed the cause. In the wait, s1 and s2 were
+closed with no row selected, so the sink pulled the column line, Cs and Cr to about 0.06 V. Row 0's
+Cr then had to rise 0.8 V in the 200 ns of s2, while later rows start near the previous row's
+reference. The pixel follower (0.42/0.5) runs in strong inversion at the sink current, and with the
+column line and Cr it settles with a time constant of about 42 ns at ss_hot. Row 0's Cr stood 7.8 mV
+below row 1's when s2 opened.
+
+A first change only shared Cs and Cr in the wait, to about 1.1 V. Row 0 then read 3.5 mV low
+instead of 4.4 mV high, because rz closing while rr is still closed kicks Cr up by about 9 % of its
+distance to vrdrl, and row 0's Cr began its track from 1.20 V where later rows begin from 0.99 V.
+Two changes together fixed it. s2 now closes at cycle 9, together with rz opening, which gives the
+reference 300 ns (about seven time constants) instead of 200 ns, and the wait primes both
+capacitors: Cs is emptied onto the idle column line while Cr is held at vrdrl, rs and rr share them,
+and row 0 is selected early so that Cs tracks its own signal for 900 ns. In the same deck row 0 then
+read 0.3 mV below row 1.
+
+The full wake runs then showed that row 15 was the outlier, reading 0.7 to 1.1 mV above rows 1 to
+14 at every corner. The column line's step onto the next row's signal level, while rr is closed,
+couples into Cr through 0.53 fF of extracted wiring (col to the sampler's cr), and row 15 had no next
+row. The period after row 15 now selects row 0 as if it were the next row. Rows 1 to 15 then agree
+within 0.2 mV, and row 0 lies 0.14 to 0.62 mV from row 15 at ss_hot and ff_hot
+(``row0_error_mv``), with the first valid sample at 4.35 us. A row of our own, ``row0_offset``,
+holds row 0 to 1 mV from the median of rows 1 to 14.
+
+Out driver: offset, overshoot and power-down
+--------------------------------------------
+
+The class-AB out driver that replaced the second OTA copy (``cells/driver.sp``) went through four
+failures on the schematic, each seen in the swing and OTA benches
+(``signoff sim signoff/burstpixelcolumn.toml swing|ota --corner C --schematic``).
+
+The first cut had a 10 mV systematic offset. The PMOS copy that feeds the NMOS reference stack saw
+2.9 V across it where the source into pg sees 1.1 V, so the two 2 uA sources differed by 13 %. A
+cascode (XMfeed_c) now holds the copy's drain at the level of xtop, and the offset fell below 0.5 mV.
+
+With the whole Miller capacitance on ng, a 1 pF load switched on from 0 V pulled pg down through the
+output stage, pg came back only on its 2 uA source, and out overshot by 0.7 V. The capacitance is now
+split between both output gates (XCm_n and XCm_p, each with its own zero resistor). An early sizing
+then gave 49.6 deg with 1 pF at ff_hot, mended with longer zero resistors and larger Miller
+capacitors (69 deg in the end).
+
+The settling search first ran up to valid's fall and read 16.7 mV at tt, because the bench's own
+load switch kicks out about 2 ns before valid crosses half swing. The search now stops at the point
+where the load error is read, 20 ns before valid falls.
+
+Once the driver was drawn, the swing at ss_cold on the extracted core fell from 406 to 275 mV
+(``signoff run signoff/core.toml``). The operating point failed gmin and source stepping there and
+fell back to a transient start, which left the 1 pA sense node 0.17 V low, since it needs about a
+millisecond to settle. With en low the driver's NMOS gates (ng, nbot and the nodes behind them) were
+held by leakage alone. An inverter and two minimum-size pull-downs now hold ng and nbot at vss in
+power-down, so out floats with both output devices off, and the operating point converges at every
+corner (406.7 mV at ss_cold again).
+
+Model bench at the wrong supply
+-------------------------------
+
+The model bench assembled its deck with the corner's header first and ``benches/model.sp``'s own
+``.param vdd=5 vddl=1.8`` after it, and ngspice keeps the last definition, so ss_cold and ff_hot were
+fitted at 5.0 V and 1.8 V. The deck now sets neither, and ``benches/model.py`` fails if the deck sets
+any parameter of the header again. With the corner's supply, IACTIVE at ss_cold came out 50.9 uA
+instead of 55.8 uA. The new settling period then broke the TBIAS fit: the capacitors switch from
+cycle 14 of the wait, inside the window that the fit took as the settled current, and TBIAS read
+1.95 us at tt. The settled level is now taken within 1.3 us of en, which gives 0.26 us again.
+
+Checkerboard read
+-----------------
+
+With 1 pA and 1 uA in alternate rows, each row reads about 1.1 mV away from the same row in a
+uniform read at tt on the extracted core (0.47 mV on the schematic). Two effects of about 0.5 mV
+add. The column line's step onto the next row's level couples into Cr and ota_in through the drawn
+wiring while rr is closed (about 0.6 mV). And rz resets ota_in for one cycle only while the OTA is
+still slewing about 1.3 V up from the previous row's reference, so ota_in floats from cycle 9 to 10
+with an error of 36 to 39 mV that depends on the previous row, and rs passes about 1.3 % of it onto
+Cs. Both are inside the 2 mV of the ``checkerboard`` row, so neither was changed.

@@ -164,3 +164,108 @@ commit 4b1c18a unless stated.
        0.965 x 422 mV = 407 mV, as the swing row does. The old table gave 1.486 V for the column
        at the 1 pA signal sample, where the bench now reads 1.745 V. The old by-hand reading was
        not repeated.
+
+Review of the specification as built
+------------------------------------
+
+The build in which every row of the specification was met at three corners was read against the
+specification, and runs at the temperature ends with the opposite process found the first row off
+at the hot end. A slow-hot corner, ss_hot (ss, 85 C, 4.5 V, 1.62 V, resistors and capacitors high),
+was added to the locked corners and to ``signoff/core.toml``. Runs in the last column are from
+``.ci/run`` on a clean clone of commit d7d9d9d (the extracted core and pixels, the other blocks as
+schematics) unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - SB1
+     - With 0.5 pF switched onto out at valid's rise from 0 V, out was 379 mV off its unloaded
+       level 100 ns later and 28 mV off at 150 ns at ss_cold, and 1 pF needed 250 ns, while the
+       datasheet let a consumer sample anywhere in the window.
+     - serious
+     - The out driver is a cell of its own (``cells/driver.sp``), a two-stage amplifier with a
+       floating class-AB output stage and the Miller capacitance split between both output gates,
+       drawn in the core. Its quiescent current is 19.4 uA at tt against 26.5 uA for the OTA copy.
+     - swing bench, 0.5 pF and 1 pF from both rails: ``settle_ns`` 70.3 (tt), 91.6 (ss_cold), 63.7 (ff_hot) and 84.8 (ss_hot) ns against 150 ns
+       (row ``out_settling``). ota bench: driver phase margin 71.9 (tt), 74.2 (ss_cold), 69.0 (ff_hot) and 72.4 (ss_hot) deg with 1 pF and no load at
+       1.15 and 2.35 V (row ``driver_phase_margin``). Active current 64.5 uA at tt.
+   * - SB2
+     - The model bench's own ``.param vdd=5 vddl=1.8`` followed the corner's header, so ss_cold
+       and ff_hot were fitted at 5.0 V and 1.8 V.
+     - serious
+     - The deck sets no corner parameter, and the bench fails if it sets one of the header's
+       again. The bench prints the model's mean idd over the check burst beside the column's
+       active current in the same burst.
+     - tests/test_model.py assembles the deck with a 5.5 V header and reads vdd back from
+       ngspice. model bench: ``active_mismatch_pct`` 0.05 % at most against 1 % (row
+       ``model_current_match``), IACTIVE 64.5 (tt), 46.0 (ss_cold), 90.3 (ff_hot) and 59.1 (ss_hot) uA, each equal to the column's own to 0.1 uA.
+   * - SB3
+     - With the clock running in sleep the sequencer draws about 3.5 uA from vddl.
+     - serious
+     - Open: the clock gate and a request caught without the clock belong to the hard macro's
+       build.
+     - none yet
+   * - SB4
+     - out's stated range, vrst and vrdrl tolerance, the model's out between windows and its
+       ISLEEP and idd, and the sink's gate in power-down.
+     - minor
+     - Open for the hard macro's build, apart from the driver, whose NMOS gates are now held at
+       vss in power-down.
+     - none yet
+   * - SB5
+     - Row 0 read 3.1 to 3.8 mV off row 15 at ss_hot, so ``row0_error`` missed 2 mV and the first
+       valid sample moved to 6.15 us (wake bench at ss_hot, commit ecbc42b).
+     - serious
+     - s2 tracks for 300 ns from cycle 9, the settling period primes Cs and Cr (flush, share,
+       row 0 selected early), and the period after row 15 selects row 0 again, so row 15 sees the
+       column step like the others (design notes).
+     - wake bench at four corners: ``row0_error_mv`` 0.65 (tt), 0.28 (ss_cold), 0.51 (ff_hot) and 0.63 (ss_hot) against 2 mV, ``row0_offset_mv``
+       at most 0.64 against 1 mV (row ``row0_offset``), first valid sample 4.35 us.
+
+Review of the plan after the specification
+------------------------------------------
+
+The plan for the drawn column, the hard macro and the linear-logarithmic mode was read against the
+built project. MR5 and MR7 belong to the build of repairs and are closed here. The other cases
+belong to the builds that draw the column (MR9), assemble the hard macro (MR1, MR3, MR4, MR6, MR10)
+and add the second mode (MR2, MR8), and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - MR5
+     - The planted layout faults patched the one layout script that was to be split.
+     - serious
+     - layout/ holds one drawing file per cell (pixel, sampler, ota, clamp, driver), one module of
+       helpers (draw.py) and the core's assembly (core.py). The split drew every cell
+       identically (layer-by-layer XOR of all five cells against the old script: no difference).
+       Both layout patches were re-cut. The bias fault still patches only the schematic, because
+       the bias is not drawn yet.
+     - faults of both configurations in the same run: ota_phase_margin caught (phase margin far below 55 deg at every corner),
+       driver_enable_open caught by LVS of the core, bias_resistor_length caught by
+       model_active_current (model.active_ua above 80 uA at tt).
+   * - MR7
+     - Every bench read monotonic or uniform photocurrents, so an error that depends on the
+       neighbouring rows was never seen.
+     - minor
+     - A checkerboard read (1 pA and 1 uA in alternate rows) against uniform reads in the column
+       bench. Its error comes from the column step coupling into Cr and from ota_in's short
+       reset (design notes); both are inside the row, so neither was changed.
+     - column bench: ``checker_error_mv`` 1.08 (tt), 0.62 (ss_cold), 0.76 (ff_hot) and 0.56 (ss_hot) against 2 mV (row ``checkerboard``).
+   * - MR1, MR2, MR3, MR4, MR6, MR8, MR9, MR10
+     - See the plan's review.
+     - serious or minor
+     - Open, for the builds named above.
+     - none yet

@@ -20,32 +20,39 @@ sequencer uses sky130_fd_sc_hd cells at 1.8 V.
        bias (beta multiplier, start-up, en) feeds sink, ota and driver      +-----------+-> valid, busy
 ```
 
-The core is drawn: one pixel, the sampler, the OTA, the clamp and the out driver, placed and wired
-by `layout/core_layout.py` (`doc/core.png`). The column simulates the core and the other fifteen
-pixels from their extraction, and the sink, bias, level shifters and RDR drivers as schematics.
+The core is drawn: one pixel, the sampler, the OTA, the clamp and the class-AB out driver, each
+drawn by its own file in `layout/` and placed and wired by `layout/core.py` (`doc/core.png`). The
+column simulates the core and the other fifteen pixels from their extraction, and the sink, bias,
+level shifters and RDR drivers as schematics.
 
 ## Results
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| Rows read in photocurrent order, wake to sleep | at least 16 | 16 | 16 | 16 |
-| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.328 | 0.366 | 0.298 |
-| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.330 | 0.361 | 0.297 |
-| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.316 | 0.345 | 0.274 |
-| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.330 | 0.366 | 0.298 |
-| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 86.2 | 86.1 | 85.9 |
-| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 86.4 | 86.6 | 86.4 |
-| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 86.9 | 87.2 | 87.5 |
-| Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 455 | 407 | 504 |
-| Wake edge to first valid sample (us) | at most 5 | 4.35 | 4.35 | 4.35 |
-| Further valid samples, interval (us) | at most 2 | 1.80 | 1.80 | 1.80 |
-| Bias start-up to 95 % (us) | at most 2 | 0.219 | 0.233 | 0.202 |
-| Power-down current, all supplies (nA) | at most 200 | | | 16.8 |
-| Active current, photocurrent excluded (uA) | at most 80 | 70.4 | | |
-| OTA and out driver phase margin, worst case (deg) | at least 55 | 78.1 | 79.6 | 78.1 |
-| Model against transistors, worst of five check photocurrents (mV) | at most 10 | 5.32 | 5.07 | 4.13 |
-| Sequencer bench failures, unknown outputs after reset | at most 0 each | 0, 0 | | |
-| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, at least 0, at most 0 | 77.6, 0.159, 0 | | |
+| Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
+| --- | --- | --- | --- | --- | --- |
+| Rows read in photocurrent order, wake to sleep | at least 16 | 16 | 16 | 16 | 16 |
+| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.322 | 0.367 | 0.304 | 0.332 |
+| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.314 | 0.355 | 0.294 | 0.309 |
+| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.310 | 0.354 | 0.277 | 0.301 |
+| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.322 | 0.367 | 0.304 | 0.332 |
+| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 88.8 | 88.5 | 88.3 | 86.9 |
+| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 89.0 | 88.9 | 88.6 | 87.9 |
+| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 89.1 | 88.9 | 89.3 | 88.3 |
+| Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 455 | 407 | 503 | 486 |
+| Wake edge to first valid sample (us) | at most 5 | 4.35 | 4.35 | 4.35 | 4.35 |
+| Further valid samples, interval (us) | at most 2 | 1.80 | 1.80 | 1.80 | 1.80 |
+| Bias start-up to 95 % (us) | at most 2 | 0.218 | 0.234 | 0.202 | 0.253 |
+| Power-down current, all supplies (nA) | at most 200 |  |  | 18.2 |  |
+| Active current, photocurrent excluded (uA) | at most 80 | 64.5 |  |  |  |
+| OTA and out driver phase margin, worst case (deg) | at least 55 | 78.2 | 79.6 | 78.1 | 81.2 |
+| Model against transistors, worst of five check photocurrents (mV) | at most 10 | 5.31 | 4.88 | 4.05 | 4.15 |
+| Row 0 against row 15 (mV) | at most 2 | 0.65 | 0.28 | 0.51 | 0.63 |
+| Row 0 against the median of rows 1 to 14 (mV) | at most 1 | 0.58 | 0.28 | 0.52 | 0.64 |
+| out settled to 1 mV after 1 pF is switched on from either rail (ns) | at most 150 | 70.3 | 91.6 | 63.7 | 84.8 |
+| Out driver phase margin, 1 pF and no load (deg) | at least 55 | 71.9 | 74.2 | 69.0 | 72.4 |
+| Checkerboard against uniform reads, worst row (mV) | at most 2 | 1.08 | 0.62 | 0.76 | 0.56 |
+| Model idd against the column active current (%) | at most 1 | 0.00 | 0.05 | 0.03 | 0.01 |
+| Sequencer bench failures, unknown outputs after reset | at most 0 each | 0, 0 | | | |
+| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, at least 0, at most 0 | 77.7, 0.158, 0 | | | |
 
 Source: the drawn core and the sixteen pixels from their extraction, with the column sink, bias,
 level shifters and RDR drivers as schematics (signoff's own tables call such a mixed netlist
@@ -53,21 +60,25 @@ level shifters and RDR drivers as schematics (signoff's own tables call such a m
 only the bias and the sink. The model row compares the model in Icarus with that column at each
 corner. The sequencer rows come from the RTL in Icarus and from the block routed by the stock
 OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate. Run: `.ci/run`
-(`make check`) on a clean clone of commit 0c02f41 with an empty HOME and the locked files beside
-it, 8 cores, 18 min 15 s, repeated at commit 6f14d10 with the same figures (18 min 13 s), verdict
-SIGNOFF PASS for `signoff/burstpixelcolumn.toml` (with its three
-planted faults caught) and for the drawn core (`signoff/core.toml`: DRC in both decks, LVS,
-extraction, its own swing row of 407 to 504 mV and the planted layout fault). `signoff/pending`
-holds no item. Rows of our own from the design reviews (co-simulated output walk, one burst per
-request, row 0 error at 1 nA and 1 pA, dark row, valid-window droop, out with a switched sampling
-load, sink step, slow supply ramp, supply dip and the model's active current) are met in the same
-run and listed in `doc/design_review.rst` and `signoff/burstpixelcolumn.toml`.
+(`make check`) on a clean clone of commit d7d9d9d with an empty HOME and the locked files beside
+it, 8 cores, 22 min 6 s and 150 CPU minutes, verdict SIGNOFF PASS for
+`signoff/burstpixelcolumn.toml` (with its three planted faults caught) and for the drawn core
+(`signoff/core.toml`: DRC in both decks, LVS and extraction of all six drawn cells, its own swing row
+of 407 to 503 mV and the planted layout fault). The run before it, at commit 081d406, failed one
+mismatch sample at ss_cold (3.25 % residual FPN at 1 pA), whose operating point had not converged;
+the mc bench now starts the sample capacitors empty (design notes). The corners are tt, ss_cold,
+ff_hot and ss_hot. `signoff/pending` holds no row of the specification, only the review cases left
+for later builds. Rows of our own from the design reviews (co-simulated output walk, one burst per
+request, row 0 against row 15 and against rows 1 to 14, dark row, valid-window droop, out with a
+switched sampling load, settling of out, the driver's phase margin with 1 pF, the checkerboard read,
+sink step, slow supply ramp, supply dip, the model's active current and its idd against the column)
+are met in the same run and listed in `doc/design_review.rst` and `signoff/burstpixelcolumn.toml`.
 
 `doc/datasheet.rst` gives pins, timing, operating conditions and every characteristic with its
 minimum, typical and maximum, the model's equations and fitted parameters, and a temporal-noise
 estimate from `.noise` (about 0.88 mV rms for one corrected sample at tt, an estimate, from
 `make noise` at commit 5398327). Its plots
-are drawn by `doc/plots.py` from the folders of the same run: the corrected output against
+are drawn by `doc/plots.py` from the folders of the run at commit 0c02f41, before the class-AB driver, and were not redrawn: the corrected output against
 photocurrent at the three corners with the model over it (`doc/transfer.png`), FPN before and after
 correction per pixel (`doc/fpn.png`) and one burst from the wake edge (`doc/burst.png`).
 `doc/core.png` is the drawn core, rendered from the GDS by `layout/render.py`.
@@ -81,7 +92,7 @@ On a machine with the tools listed below and `PDK_ROOT` pointing at a folder tha
 
 Other targets: `make mc SEED=7` (the fixed-seed mismatch set at tt, FPN before and after
 correction at 1 pA, 1 nA and 1 uA), `make wake CORNER=ss` (wake edge to the first valid sample),
-`make layout` (draws the core into build/gds, runs DRC, LVS, extraction and the core's own row by
+`make gds` (draws every cell into build/gds), `make layout` (draws the core into build/gds, runs DRC, LVS, extraction and the core's own row by
 `signoff run signoff/core.toml`, then reruns the swing, OTA, wake and column benches on the
 extraction), `make crossings` (the short benches at the crossings of the supply, temperature and
 passive ranges, outside CI), `make model` (fits the real-number model to the extracted column at
@@ -116,7 +127,7 @@ patched by the Makefile, because the shim as installed can drop the first rising
 | Folder | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit per block, core.sp above the drawn ones, and column.sp, the whole column for the testbenches |
-| layout/ | the klayout.db script that draws the core and its cells, and `render.py`, which draws `doc/core.png` from the GDS |
+| layout/ | one klayout.db drawing file per drawn cell (pixel, sampler, ota, clamp, driver), the drawing helpers in `draw.py`, the core's assembly in `core.py`, and `render.py`, which draws `doc/core.png` from the GDS |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | model/ | the real-number SystemVerilog model of the macro |
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
