@@ -171,6 +171,13 @@ ss_rc_low, 7 mV below ss_cold.
 CI cost
 -------
 
+One ``.ci/run`` on a clean clone of commit d7d9d9d, with four corners, the class-AB driver and the
+checkerboard reads, took 22 min 6 s of wall time on 8 cores and 150 CPU minutes (the run at commit
+081d406 before it took 21 min 4 s and 143 CPU minutes). The column bench now runs six transients,
+the three new ones ending once row 15's window has closed and the dark run after row 0's, and took
+5.9 min a run at tt; the mc bench runs 24 samples. On 2 cores the same run would take about 75
+minutes. The table below is from the earlier three-corner run and was not remeasured bench by bench.
+
 One ``.ci/run`` (``make check``) on a clean clone of commit 0c02f41 with an empty HOME and the
 locked files beside it took 18 min 15 s of wall time on 8 cores and 112.5 CPU minutes, and gave the
 same transistor figures as the earlier run of commit 4b1c18a (12 min 34 s, 92.5 CPU minutes), to the
