@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench
-and corner of the run that showed them, all on the schematic.
+and corner of the run that showed them, on the schematic unless the entry names the drawn core.
 
 Swing bench at ss_cold read 173 mV
 ----------------------------------
