@@ -34,7 +34,7 @@ SYNTH_SCRIPT := \
 	tee -o $(BUILD)/sequencer_gates.stat stat -liberty $(LIBERTY); \
 	write_json $(BUILD)/sequencer_gates.json
 
-.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk model logic flow noise
+.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk model model_fit logic flow noise
 
 all: cosim gates gds
 
@@ -88,15 +88,15 @@ $(BUILD)/sequencer_gates.json: $(SEQUENCER_RTL)
 $(BUILD)/sequencer_gates.sp: $(BUILD)/sequencer_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) sequencer sequencer_gates $@
 
-# Layout of the core and its cells, one script each in layout/
-LAYOUT_CELLS := pixel sampler clamp ota driver core
+# Layout of the column and its cells, one script each in layout/
+LAYOUT_CELLS := pixel sampler clamp ota driver core column_sink bias level_shifter rdr_driver row_slice column
 
 gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) &: $(wildcard layout/*.py)
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py $(BUILD)/gds || exit 1; done
 
-doc/core.png: $(BUILD)/gds/core.gds layout/render.py
+doc/core.png doc/column.png: doc/%.png: $(BUILD)/gds/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 clean:
@@ -124,9 +124,9 @@ logic:
 flow:
 	env -u SIGNOFF_DIR bash flow/run.sh
 
-# DRC, LVS, extraction and the core's own row, then the benches that hold the drawn cells
+# DRC, LVS, extraction and the own rows of every drawn cell, then the benches that hold the drawn cells
 layout: all
-	signoff run signoff/core.toml
+	signoff run signoff/drawn.toml
 	signoff sim $(CONFIG) swing ota wake column --corner $(CORNER_NAME)
 
 # the shortest bench of each block at the crossings of the supply, temperature and passive
@@ -138,6 +138,14 @@ crossings: all
 # the fixed-seed mismatch set; SEED picks another draw of its samples
 mc: all
 	signoff sim $(CONFIG) mc --corner $(CORNER_NAME) --seed $(SEED)
+
+# the model's fitted parameters of every corner, from the model folder of a whole run, into
+# model/burstpixelcolumn_fit.svh and the datasheet's table; SOURCE names the run in both
+RUN ?= $(BUILD)/signoff/burstpixelcolumn
+SOURCE ?= signoff run of the working tree
+model_fit:
+	$(PYTHON) benches/model.py collect $(RUN)/spec/model "$(SOURCE)"
+	$(PYTHON) benches/model.py table "$(SOURCE)"
 
 # own tests, then every configuration whole
 test:

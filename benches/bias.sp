@@ -13,7 +13,7 @@
 
 * Gear integration, because trapezoidal ringing on the en nodes otherwise shows up as
 * a ripple of several percent in the sink current.
-.option method=gear
+.option method=gear klu
 
 * supply and enables
 Vdd vdd 0 pwl(0 {vdd*supply_start} {ramp_time} {vdd} {dip_time} {vdd} {dip_time+100n} {dip_level}
@@ -58,6 +58,12 @@ let window = (time ge 4.2u) * (time le 4.21u)
 let sink_s2 = mean(sink*window)/mean(window)
 let outside = abs(sink/final - 1) gt 0.05
 let start_en = vecmax(time*outside) - 1u
+
+* DC start: the sink current stays put before en rises
+let window = (time ge 0.1u) * (time le 0.99u)
+let quiet = mean(sink*window)/mean(window)
+let start_drift_na = 1e9*vecmax(abs(sink - quiet)*window)
+set start_drift_na = "$&start_drift_na"
 let sink_s1_ua = sink_s1*1e6
 let sink_s2_ua = sink_s2*1e6
 let sink_step_pct = 100*abs(sink_s2 - sink_s1)/sink_s2
@@ -119,6 +125,7 @@ let recovered = abs(dip_end/$final - 1) lt 0.05
 let dip_recovery_us = 1e6*(settled - back)*recovered + 1000*(1 - recovered)
 
 echo "start_us = $start_us"
+echo "start_drift_na = $start_drift_na"
 echo "sink_s1_ua = $sink_s1_ua"
 echo "sink_s2_ua = $sink_s2_ua"
 echo "sink_step_pct = $sink_step_pct"

@@ -3,6 +3,7 @@
 
 .param vdd=5 vddl=1.8
 .param period=100n twake=1.0u thold=1.0u
+.option klu
 
 * supplies
 Vvddl vddl 0 {vddl}

@@ -23,31 +23,32 @@ Iph15 pd15 phgnd {iph}
 * sample capacitors and the OTA input start empty
 * In sleep they float on leakage alone, and in one mismatch sample at ss_cold the operating point
 * then failed and fell back to a transient start that left every 1 pA sense node 0.17 V low.
-.ic v(xcore.xsampler.cs)=0 v(xcore.xsampler.cr)=0 v(xcore.ota_in)=0
+.ic v(xcolumn.xcore.xsampler.cs)=0 v(xcolumn.xcore.xsampler.cr)=0 v(xcolumn.xcore.ota_in)=0
 
 * Every transient stops once row 15's valid window has closed.
 .control
 set wr_vecnames
 set wr_singlescale
-save out valid rdr vrdrl vddl xcore.xsampler.cs
+save out valid wake_req rdr vrdrl vddl xcolumn.xcore.xsampler.cs
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 
 tran 5n 32.4u
-let cs = v(xcore.xsampler.cs)
-linearize out valid rdr vrdrl vddl cs
-wrdata mc_1p.dat out valid rdr vrdrl vddl cs
+let cs = v(xcolumn.xcore.xsampler.cs)
+linearize out valid wake_req rdr vrdrl vddl cs pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+wrdata mc_1p.dat out valid wake_req rdr vrdrl vddl cs pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 
 alterparam iph=1n
 reset
 tran 5n 32.4u
-let cs = v(xcore.xsampler.cs)
-linearize out valid rdr vrdrl vddl cs
-wrdata mc_1n.dat out valid rdr vrdrl vddl cs
+let cs = v(xcolumn.xcore.xsampler.cs)
+linearize out valid wake_req rdr vrdrl vddl cs pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+wrdata mc_1n.dat out valid wake_req rdr vrdrl vddl cs pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 
 alterparam iph=1u
 reset
 tran 5n 32.4u
-let cs = v(xcore.xsampler.cs)
-linearize out valid rdr vrdrl vddl cs
-wrdata mc_1u.dat out valid rdr vrdrl vddl cs
+let cs = v(xcolumn.xcore.xsampler.cs)
+linearize out valid wake_req rdr vrdrl vddl cs pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+wrdata mc_1u.dat out valid wake_req rdr vrdrl vddl cs pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 .endc
 .end

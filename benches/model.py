@@ -1,9 +1,12 @@
-"""Model bench: fits the column model to the transistor column at one corner, then runs the model in Icarus
-against a second transistor run at photocurrents that the fit does not use.
+"""Model bench: fits the column model to one burst of the transistor column at one corner, then runs the model
+in Icarus and compares it with the same burst's rows at the five photocurrents that the fit does not use, both
+as fitted and as shipped with its defaults.
 
 A command bench of signoff (benches/model.sp assembled with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, work in
 $SIGNOFF_DIR). With a folder of an earlier run as its argument, and SIGNOFF_CORNER and SIGNOFF_TEMP set as
-they were, it fits and checks again from that run's tables.
+they were, it fits and checks again from that run's tables. `model.py collect FOLDER` gathers the fits of every
+corner of a whole run into model/burstpixelcolumn_fit.svh, and `model.py table` writes the datasheet's table
+from that file.
 """
 
 import math
@@ -30,23 +33,33 @@ CHECK_LABELS = {3e-12: "3p", 50e-12: "50p", 2e-9: "2n", 70e-9: "70n", 600e-9: "6
 # deck
 
 def photocurrents(deck_text):
-    """The fit set (.param iN=) and the check set (alterparam iN=) of the deck, sixteen each, in row order."""
-    sets = {}
-    for kind, pattern in (("fit", r"\.param\s+(.*)"), ("check", r"alterparam\s+(i\d+=\S+)")):
-        values = {}
-        for line in deck_text.splitlines():
-            match = re.match(pattern, line.strip())
-            if not match:
-                continue
-            for name, value in re.findall(r"\bi(\d+)=(\S+)", match.group(1)):
-                try:
-                    values[int(name)] = float(value)
-                except ValueError:
-                    raise ReadoutError(f"photocurrent i{name}={value} is not a plain number") from None
-        if sorted(values) != list(range(readout.ROWS)):
-            raise ReadoutError(f"the {kind} set names rows {sorted(values)}, not 0 to {readout.ROWS - 1}")
-        sets[kind] = [values[row] for row in range(readout.ROWS)]
-    return sets["fit"], sets["check"]
+    """The sixteen row photocurrents of the deck's .param cards (iN=), in row order."""
+    values = {}
+    for line in deck_text.splitlines():
+        match = re.match(r"\.param\s+(.*)", line.strip())
+        if not match:
+            continue
+        for name, value in re.findall(r"\bi(\d+)=(\S+)", match.group(1)):
+            try:
+                values[int(name)] = float(value)
+            except ValueError:
+                raise ReadoutError(f"photocurrent i{name}={value} is not a plain number") from None
+    if sorted(values) != list(range(readout.ROWS)):
+        raise ReadoutError(f"the deck names rows {sorted(values)}, not 0 to {readout.ROWS - 1}")
+    return [values[row] for row in range(readout.ROWS)]
+
+
+def split_rows(currents):
+    """Row numbers of the fit and of the check. Every check photocurrent must be read exactly once, and the fit
+    needs five or more rows of its own."""
+    check = [row for row, current in enumerate(currents) if current in CHECK_LABELS]
+    fit = [row for row, current in enumerate(currents) if current not in CHECK_LABELS]
+    read = sorted(currents[row] for row in check)
+    if read != sorted(CHECK_LABELS):
+        raise ReadoutError(f"the check rows carry {read}, not each of {sorted(CHECK_LABELS)} once")
+    if len(fit) < 5:
+        raise ReadoutError(f"only {len(fit)} rows are left for the fit")
+    return fit, check
 
 
 def subcircuits(netlist_text):
@@ -78,6 +91,23 @@ def parameter_names(lines):
     return names
 
 
+def flat_references(lines, netlist_text):
+    """Node references into a listed cell that the netlist holds flat. An extracted cell's inner nodes are
+    x1_n where its schematic has x1.n, so v(xcolumn.xcore.ota_in) becomes v(xcolumn.xcore_ota_in) when the
+    netlist names a node xcore_ota_in, and stays as it is for a schematic."""
+    names = set(re.findall(r"[\w.]+", netlist_text))
+
+    def rename(match):
+        parts = match.group(1).split(".")
+        flat = "_".join(parts[1:])
+        if len(parts) > 2 and flat in names:
+            return f"v({parts[0]}.{flat})"
+        return match.group(0)
+
+    return [re.sub(r"v\((x[\w.]+)\)", rename, line, flags=re.I) if re.match(r"\s*\.ic\b", line, re.I) else line
+            for line in lines]
+
+
 def assemble(deck, header, netlist, root):
     """The deck with its includes inlined, the listed cells' own files dropped (the netlist holds them),
     $ROOT replaced, and the kit's header and the netlist put first. ngspice keeps the last definition of
@@ -101,6 +131,7 @@ def assemble(deck, header, netlist, root):
             inline(target)
 
     inline(deck)
+    body = flat_references(body, Path(netlist).read_text())
     title = body.pop(0)
     redefined = parameter_names(body) & corner
     if redefined:
@@ -198,14 +229,15 @@ def corrected_levels(table, high):
     return rows
 
 
-def fit(table, currents, temp_c):
-    """Every parameter of the model from the fit run."""
+def fit(table, currents, fit_rows, temp_c):
+    """Every parameter of the model from the fit rows of the burst."""
     high = readout.logic_level(table)
     time = readout.column(table, "time")
     vrdrl = readout.column(table, "vrdrl")[-1]
     ut = thermal_voltage(temp_c)
-    levels = sense_levels(table, high)
-    rows = corrected_levels(table, high)
+    levels = [sense_levels(table, high)[row] for row in fit_rows]
+    rows = [corrected_levels(table, high)[row] for row in fit_rows]
+    currents = [currents[row] for row in fit_rows]
 
     parameters = fit_source_law(currents, [signal for signal, _ in levels], ut)
     slope, intercept = fit_line(currents, [reference - vrdrl for _, reference in levels])
@@ -241,6 +273,9 @@ PARAMETER_NAMES = {"vp": "VP", "n": "N", "i_s": "IS", "i_dark": "IDARK", "temp_c
 
 
 def parameter_list(parameters, corner):
+    """The parameter overrides that the model testbench includes, or none for the shipped defaults."""
+    if parameters is None:
+        return "// No overrides: the model runs with its shipped defaults.\n"
     lines = [f"// Generated by benches/model.py from the transistor column at {corner}."]
     lines += [f"    .{PARAMETER_NAMES[key]}({parameters[key]:.9e})," for key in PARAMETER_NAMES]
     lines[-1] = lines[-1].rstrip(",")
@@ -309,10 +344,13 @@ def step_mean(changes, start, stop):
 
 
 def run_model(folder, parameters, corner, currents, vrdrl):
+    """One burst of the model in Icarus with the given parameters (None for its defaults); returns what the
+    testbench printed."""
+    folder.mkdir(exist_ok=True)
     (folder / "model_parameters.svh").write_text(parameter_list(parameters, corner))
     (folder / "model_stimulus.txt").write_text("\n".join(f"{v:.9e}" for v in [vrdrl] + currents) + "\n")
     binary = folder / "model_tb.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(binary)]
                                  + [str(path) for path in MODEL_SOURCES], capture_output=True, text=True)
     if compile_run.returncode:
         raise ReadoutError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")
@@ -341,37 +379,55 @@ def errors_by_label(currents, model, transistors):
     return worst
 
 
-def bench(folder, corner, temp_c, deck_text):
-    fit_currents, check_currents = photocurrents(deck_text)
-    fit_table = readout.read_table(folder / "model_fit.dat")
-    check_table = readout.read_table(folder / "model_check.dat")
-    parameters, vrdrl = fit(fit_table, fit_currents, temp_c)
-
-    fit_rows = corrected_levels(fit_table, readout.logic_level(fit_table))
-    fit_errors = [model_corrected(parameters, i, vrdrl) - row["corrected"] for i, row in zip(fit_currents, fit_rows)]
-
-    high = readout.logic_level(check_table)
-    check_rows = corrected_levels(check_table, high)
-    printed = run_model(folder, parameters, corner, check_currents, vrdrl)
+def model_rows(printed, currents, parameters, vrdrl):
+    """The model's corrected level in each valid window, checked against its equations where they are known."""
     wake, windows = read_model_windows(printed)
-    for current, window in zip(check_currents, windows):
-        if abs(window[2] - model_corrected(parameters, current, vrdrl)) > 1e-5:
-            raise ReadoutError(f"the model in Icarus reads {window[2]:.6f} V at {current:.3g} A, its equations "
-                               f"{model_corrected(parameters, current, vrdrl):.6f} V")
-    worst = errors_by_label(check_currents, [w[2] for w in windows], [row["corrected"] for row in check_rows])
+    if parameters is not None:
+        for current, window in zip(currents, windows):
+            expected = model_corrected(parameters, current, vrdrl)
+            if abs(window[2] - expected) > 1e-5:
+                raise ReadoutError(f"the model in Icarus reads {window[2]:.6f} V at {current:.3g} A, its equations "
+                                   f"{expected:.6f} V")
+    return wake, windows
 
-    # the model's mean idd over its burst against the column's over the same check burst
+
+def model_active(printed):
     rise, fall, changes = read_model_supply(printed)
-    model_active = step_mean(changes, rise, fall)
-    check_active = readout.active_current(check_table, high)
+    return step_mean(changes, rise, fall)
 
-    time = readout.column(check_table, "time")
-    wake_edges = readout.crossings(time, readout.column(check_table, "wake_req"), high / 2, True)
+
+def bench(folder, corner, temp_c, deck_text):
+    currents = photocurrents(deck_text)
+    fit_rows, check_rows = split_rows(currents)
+    table = readout.read_table(folder / "model_burst.dat")
+    high = readout.logic_level(table)
+    parameters, vrdrl = fit(table, currents, fit_rows, temp_c)
+    write_fit(folder / "model_fit.txt", parameters, corner)
+
+    rows = corrected_levels(table, high)
+    fit_errors = [model_corrected(parameters, currents[row], vrdrl) - rows[row]["corrected"] for row in fit_rows]
+    check_currents = [currents[row] for row in check_rows]
+    transistors = [rows[row]["corrected"] for row in check_rows]
+    column_active = readout.active_current(table, high)
+
+    # the model as fitted here, then as shipped
+    printed = run_model(folder, parameters, corner, currents, vrdrl)
+    wake, windows = model_rows(printed, currents, parameters, vrdrl)
+    worst = errors_by_label(check_currents, [windows[row][2] for row in check_rows], transistors)
+    fitted_active = model_active(printed)
+    shipped_printed = run_model(folder / "shipped", None, corner, currents, vrdrl)
+    _, shipped_windows = model_rows(shipped_printed, currents, None, vrdrl)
+    shipped = errors_by_label(check_currents, [shipped_windows[row][2] for row in check_rows], transistors)
+    shipped_active = model_active(shipped_printed)
+
+    time = readout.column(table, "time")
+    wake_edges = readout.crossings(time, readout.column(table, "wake_req"), high / 2, True)
     if len(wake_edges) != 1:
         raise ReadoutError(f"wake_req rises {len(wake_edges)} times")
-    first = check_rows[0]["rise"] - wake_edges[0]
+    first = rows[0]["rise"] - wake_edges[0]
     model_first = windows[0][0] - wake
-    starts = [row["rise"] for row in check_rows]
+    starts = [row["rise"] for row in rows]
+    drift = readout.start_drift(table, high, readout.PIXEL_NODES)
 
     figures = [("max_error_mv", 1000 * max(worst.values()))]
     figures += [(f"error_{label}_mv", 1000 * worst[label]) for label in CHECK_LABELS.values()]
@@ -381,11 +437,116 @@ def bench(folder, corner, temp_c, deck_text):
                 ("ron_kohm", 1e-3 * parameters["ron"]), ("gain", parameters["gain"]),
                 ("voff_mv", 1000 * parameters["voff"]), ("tbias_us", 1e6 * parameters["tbias"]),
                 ("active_ua", 1e6 * parameters["iactive"]), ("sleep_na", 1e9 * parameters["isleep"]),
-                ("check_active_ua", 1e6 * check_active), ("model_active_ua", 1e6 * model_active),
-                ("active_mismatch_pct", 100 * abs(model_active / check_active - 1)),
+                ("check_active_ua", 1e6 * column_active), ("model_active_ua", 1e6 * fitted_active),
+                ("active_mismatch_pct", 100 * abs(fitted_active / column_active - 1)),
+                ("shipped_error_mv", 1000 * max(shipped.values())),
+                ("shipped_active_ua", 1e6 * shipped_active),
+                ("shipped_active_mismatch_pct", 100 * abs(shipped_active / column_active - 1)),
                 ("first_valid_us", 1e6 * first), ("wake_error_ns", 1e9 * abs(model_first - first)),
-                ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:])))]
+                ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:]))),
+                ("start_drift_mv", 1000 * drift)]
     return figures
+
+
+# fitted parameters of every corner
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
+FIT_FILE = ROOT / "model" / "burstpixelcolumn_fit.svh"
+
+
+def write_fit(path, parameters, corner):
+    lines = [f"corner {corner}"] + [f"{PARAMETER_NAMES[key]} {parameters[key]:.9e}" for key in PARAMETER_NAMES]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_fit(path):
+    """One corner's fit as the bench wrote it: (corner, {NAME: value}), every parameter present once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path}: no fit")
+    corner, values = None, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise ReadoutError(f"{path}:{number}: cannot read '{line}'")
+        if words[0] == "corner":
+            corner = words[1]
+            continue
+        if words[0] not in PARAMETER_NAMES.values() or words[0] in values:
+            raise ReadoutError(f"{path}:{number}: unknown or repeated parameter {words[0]}")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise ReadoutError(f"{path}:{number}: {words[1]} is not a number") from None
+    missing = set(PARAMETER_NAMES.values()) - set(values)
+    if corner is None or missing:
+        raise ReadoutError(f"{path}: no corner line or missing {', '.join(sorted(missing))}")
+    return corner, values
+
+
+def fit_file_text(fits, source):
+    """The committed include of every corner's fit. fits maps each corner to its {NAME: value}."""
+    lines = ["// Generated by `python3 benches/model.py collect` from the model bench's fits; do not edit by hand.",
+             f"// Source: {source}.",
+             "// One macro per parameter and corner; the model's defaults are the tt ones."]
+    for corner in CORNERS:
+        lines.append("")
+        for name in PARAMETER_NAMES.values():
+            lines.append(f"`define BURSTPIXELCOLUMN_{corner.upper()}_{name} {fits[corner][name]:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def read_fit_file(text):
+    """{corner: {NAME: value}} from the committed include; every corner and parameter must be there."""
+    fits = {corner: {} for corner in CORNERS}
+    for line in text.splitlines():
+        match = re.match(r"`define BURSTPIXELCOLUMN_(\w+) (\S+)$", line.strip())
+        if not match:
+            continue
+        entry = next(((corner, name) for corner in CORNERS for name in PARAMETER_NAMES.values()
+                      if match.group(1) == f"{corner.upper()}_{name}"), None)
+        if entry is None or entry[1] in fits[entry[0]]:
+            raise ReadoutError(f"fit file: unknown or repeated entry '{line.strip()}'")
+        try:
+            fits[entry[0]][entry[1]] = float(match.group(2))
+        except ValueError:
+            raise ReadoutError(f"fit file: '{line.strip()}' is not a number") from None
+    for corner, values in fits.items():
+        missing = set(PARAMETER_NAMES.values()) - set(values)
+        if missing:
+            raise ReadoutError(f"fit file: {corner} lacks {', '.join(sorted(missing))}")
+    return fits
+
+
+def collect(run_folder, source):
+    """The fit of every corner from a whole run's model folder (one subfolder per corner)."""
+    fits = {}
+    for corner in CORNERS:
+        found, values = read_fit(Path(run_folder) / corner / "model_fit.txt")
+        if found != corner:
+            raise ReadoutError(f"{run_folder}/{corner}/model_fit.txt holds the fit of {found}")
+        fits[corner] = values
+    return fit_file_text(fits, source)
+
+
+# rows of the datasheet's table: label, parameter, scale, format
+TABLE_ROWS = [("VP (V)", "VP", 1, "{:.4f}"), ("N", "N", 1, "{:.4f}"), ("IS (nA)", "IS", 1e9, "{:.2f}"),
+              ("IDARK (fA)", "IDARK", 1e15, "{:.0f}"), ("VREF (mV)", "VREF", 1e3, "{:.2f}"),
+              ("RON (kohm)", "RON", 1e-3, "{:.2f}"), ("GAIN", "GAIN", 1, "{:.5f}"), ("VOFF (mV)", "VOFF", 1e3, "{:.2f}"),
+              ("TBIAS (us)", "TBIAS", 1e6, "{:.3f}"), ("IACTIVE (uA)", "IACTIVE", 1e6, "{:.2f}"),
+              ("ISLEEP (nA)", "ISLEEP", 1e9, "{:.2f}")]
+
+
+def table_text(fits, source):
+    lines = [f".. Generated by `python3 benches/model.py table` from model/burstpixelcolumn_fit.svh ({source}).",
+             "", ".. list-table::", "   :header-rows: 1", "", "   * - Parameter"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for label, name, scale, form in TABLE_ROWS:
+        lines.append(f"   * - {label}")
+        lines += [f"     - {form.format(fits[corner][name] * scale)}" for corner in CORNERS]
+    return "\n".join(lines) + "\n"
 
 
 def simulate(folder):
@@ -394,8 +555,7 @@ def simulate(folder):
         raise ReadoutError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     deck = folder / "model.sp"
     deck.write_text(assemble(DECK, header, netlist, ROOT))
-    for table in ("model_fit.dat", "model_check.dat"):
-        (folder / table).unlink(missing_ok=True)
+    (folder / "model_burst.dat").unlink(missing_ok=True)
     with open(folder / "model_run.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if run.returncode:
@@ -403,8 +563,10 @@ def simulate(folder):
 
 
 def main(argv):
+    if len(argv) >= 2 and argv[1] in ("collect", "table"):
+        return tool(argv)
     if len(argv) > 2:
-        print("usage: model.py [FOLDER of an earlier run]", file=sys.stderr)
+        print("usage: model.py [FOLDER of an earlier run] | collect RUN_FOLDER SOURCE | table SOURCE", file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")).resolve()
     if not folder.is_dir():
@@ -424,6 +586,24 @@ def main(argv):
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def tool(argv):
+    """collect RUN_FOLDER SOURCE writes the fit file from a whole run, table SOURCE writes the datasheet's
+    table from the fit file. SOURCE names the run in the generated file's header."""
+    try:
+        if argv[1] == "collect" and len(argv) == 4:
+            FIT_FILE.write_text(collect(argv[2], argv[3]))
+        elif argv[1] == "table" and len(argv) == 3:
+            fits = read_fit_file(FIT_FILE.read_text())
+            (ROOT / "doc" / "model_fit.rst").write_text(table_text(fits, argv[2]))
+        else:
+            print("usage: model.py collect RUN_FOLDER SOURCE | table SOURCE", file=sys.stderr)
+            return 2
+    except (ReadoutError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -7,10 +7,13 @@
 .include ../cells/bias.sp
 .include ../cells/level_shifter.sp
 .include ../cells/rdr_driver.sp
+.include ../cells/driver.sp
+.include ../cells/row_slice.sp
 .include ../cells/core.sp
 .include ../cells/column.sp
 .include ../build/sequencer_gates.sp
-.param vdd=5.5 vddl=1.98 vrst=4.5 vrdrl=2.2
+.param vdd=5.5 vddl=1.98 vrst=4.5 vrdrl=2.2 clock_runs=0
+.option klu
 
 * supplies and fixed levels
 Vdd vdd 0 {vdd}
@@ -19,8 +22,8 @@ Vrst vrst 0 {vrst}
 Vrdrh vrdrh 0 {vdd}
 Vrdrl vrdrl 0 {vrdrl}
 
-* clock stopped low, reset released at 0.5 us, no request
-Vclk clk_src 0 0
+* clock stopped low (the second run lets it run), reset released at 0.5 us, no request
+Vclk clk_src 0 PULSE(0 {vddl*clock_runs} 50n 2n 2n 48n 100n)
 Rclk clk_src clk 100
 Vrst_n rst_src 0 PWL(0 0 0.5u 0 0.502u {vddl})
 Rrst_n rst_src rst_n 100
@@ -28,6 +31,9 @@ Vwake wake_src 0 0
 Rwake wake_src wake_req 100
 
 Xseq clk rst_n wake_req en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rdr s1 s2 rs rr rz cl valid busy vddl 0 sequencer_gates
+Xcolumn vdd 0 vddl vrst vrdrh vrdrl en rdr s1 s2 rs rr rz cl out
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 column
 Cout out 0 0.5p
 Cvalid valid 0 20f
 Cbusy busy 0 20f
@@ -51,8 +57,14 @@ Cpd14 pd14 0 35f
 Cpd15 pd15 0 35f
 
 .control
-save vdd#branch vddl#branch vrst#branch vrdrh#branch vrdrl#branch
+save vdd#branch vddl#branch vrst#branch vrdrh#branch vrdrl#branch pd0 pd15
 tran 5n 4u
+
+* DC start: the dark sense nodes, the slowest nodes of the column, stay put before reset is released
+let window = (time ge 0.1u) * (time le 0.45u)
+let drift0 = vecmax(abs(v(pd0) - mean(v(pd0)*window)/mean(window))*window)
+let drift15 = vecmax(abs(v(pd15) - mean(v(pd15)*window)/mean(window))*window)
+let start_drift_mv = 1000*((drift0 + drift15 + abs(drift0 - drift15))/2)
 * Each supply is averaged on its own and counted by magnitude, because vrdrl sinks what leaks
 * from vrdrh through the RDR drivers.
 meas tran i_vdd avg i(vdd) from=3u to=4u
@@ -62,5 +74,14 @@ meas tran i_vrdrh avg i(vrdrh) from=3u to=4u
 meas tran i_vrdrl avg i(vrdrl) from=3u to=4u
 let current_na = 1e9 * (abs(i_vdd) + abs(i_vddl) + abs(i_vrst) + abs(i_vrdrh) + abs(i_vrdrl))
 print current_na
+print start_drift_mv
+
+* the same sleep with the 10 MHz clock running, which the sequencer needs to catch a request
+alterparam clock_runs=1
+reset
+tran 5n 4u
+meas tran clock_vddl avg i(vddl) from=3u to=4u
+let sleep_clock_vddl_na = 1e9*abs(clock_vddl)
+print sleep_clock_vddl_na
 .endc
 .end

@@ -204,6 +204,24 @@ def asleep_at_end(table, logic_high, idle_limit):
     return value_at(time, busy, end) < logic_high / 2 and abs(quiet) < idle_limit, quiet
 
 
+QUIET_START = 100e-9
+PIXEL_NODES = tuple(f"pd{row}" for row in range(ROWS))
+
+
+def start_drift(table, logic_high, nodes):
+    """Largest movement of any of the nodes from QUIET_START to 10 ns before the wake request rises. Nothing
+    switches in that stretch, so a run that starts from the DC solution holds every node still, while a run
+    whose operating point failed and was built by a transient leaves the dim sense nodes recovering."""
+    time = column(table, "time")
+    wake = crossings(time, column(table, "wake_req"), logic_high / 2, True)
+    if len(wake) != 1:
+        raise ReadoutError(f"wake_req rises {len(wake)} times, not once")
+    stop = wake[0] - 10e-9
+    if stop <= QUIET_START:
+        raise ReadoutError(f"the wake request at {wake[0]:.4g} s leaves no quiet stretch")
+    return max(span_between(time, column(table, node), QUIET_START, stop) for node in nodes)
+
+
 def active_current(table, logic_high):
     """Mean supply current from en rising to en falling, photocurrents already taken out by the deck."""
     time, en, supply = column(table, "time"), column(table, "en"), column(table, "isupply")
@@ -257,58 +275,61 @@ def tables(folder, pattern):
 
 
 def column_bench(folder):
-    figures = []
-    runs = tables(folder, "column_ic*.dat")
-    for path, table in runs:
-        high = logic_level(table)
-        rows = samples(table, high)
-        asleep, quiet = asleep_at_end(table, high, 0.5e-6)
-        corrected = [row["corrected"] for row in rows]
-        figures += [("rows_in_order", rows_in_order(corrected, asleep, 2e-3)),
-                    ("active_ua", 1e6 * active_current(table, high)),
-                    ("sleep_ua", 1e6 * quiet),
-                    ("valid_droop_mv", 1000 * max(row["droop"] for row in rows))]
+    ramp = read_table(folder / "column_ramp.dat")
+    high = logic_level(ramp)
+    rows = samples(ramp, high)
+    asleep, quiet = asleep_at_end(ramp, high, 0.5e-6)
+    corrected = [row["corrected"] for row in rows]
+    figures = [("rows_in_order", rows_in_order(corrected, asleep, 2e-3)),
+               ("active_ua", 1e6 * active_current(ramp, high)),
+               ("sleep_ua", 1e6 * quiet),
+               ("valid_droop_mv", 1000 * max(row["droop"] for row in rows))]
 
-    # row 0 dark against row 0 at 1 pA, both started with the capacitors at 0 V
-    by_name = {path.name: table for path, table in runs}
-    if "column_ic0.dat" not in by_name:
-        raise ReadoutError(f"{folder}: no column_ic0.dat")
-    row0 = []
-    for name, table in (("column_ic0.dat", by_name["column_ic0.dat"]),
-                        ("column_dark.dat", read_table(folder / "column_dark.dat"))):
-        rows = samples(table, logic_level(table))
-        if not rows:
-            raise ReadoutError(f"{name}: no valid window")
-        row0.append(rows[0]["corrected"])
-    figures.append(("dark_step_mv", 1000 * (row0[1] - row0[0])))
+    # row 0 dark against row 0 at 1 pA
+    dark = read_table(folder / "column_dark.dat")
+    dark_rows = samples(dark, logic_level(dark))
+    if not dark_rows or not rows:
+        raise ReadoutError(f"{folder}: no valid window in the dark or the ramp read")
+    figures.append(("dark_step_mv", 1000 * (dark_rows[0]["corrected"] - rows[0]["corrected"])))
 
-    # checkerboard against the uniform reads
-    read = {}
-    for name in ("checker", "uniform_1p", "uniform_1u"):
-        table = read_table(folder / f"column_{name}.dat")
-        read[name] = [row["corrected"] for row in samples(table, logic_level(table))]
-    error = checker_error(read["checker"], {"1p": read["uniform_1p"], "1u": read["uniform_1u"]})
-    figures.append(("checker_error_mv", 1000 * error))
+    drift = max(start_drift(ramp, high, PIXEL_NODES), start_drift(dark, logic_level(dark), ("pd0",)))
+    figures.append(("start_drift_mv", 1000 * drift))
     return figures
 
 
+UNIFORM_LABELS = ("1n", "1p", "1u")
+
+
 def wake_bench(folder):
-    figures = []
-    for path, table in tables(folder, "wake_*.dat"):
+    """The uniform reads give the wake time, the row period and row 0 against row 15 and against rows 1
+    to 14. The checkerboard is judged against the uniform reads at 1 pA and 1 uA."""
+    figures, uniform, drift = [], {}, []
+    for label in UNIFORM_LABELS:
+        name = f"wake_uniform_{label}.dat"
+        table = read_table(folder / name)
         high = logic_level(table)
         rows = samples(table, high)
         if len(rows) != ROWS:
-            raise ReadoutError(f"{path.name}: {len(rows)} valid windows, not {ROWS}")
+            raise ReadoutError(f"{name}: {len(rows)} valid windows, not {ROWS}")
         wake = crossings(column(table, "time"), column(table, "wake_req"), high / 2, True)
         if len(wake) != 1:
-            raise ReadoutError(f"{path.name}: wake_req rises {len(wake)} times")
+            raise ReadoutError(f"{name}: wake_req rises {len(wake)} times")
         last = rows[-1]["corrected"]
         first = next(row for row in rows if abs(row["corrected"] - last) <= 2e-3)
         starts = [row["rise"] for row in rows]
+        uniform[label] = [row["corrected"] for row in rows]
         figures += [("first_valid_us", 1e6 * (first["rise"] - wake[0])),
                     ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:]))),
                     ("row0_error_mv", 1000 * abs(rows[0]["corrected"] - last)),
-                    ("row0_offset_mv", 1000 * abs(first_row_offset([row["corrected"] for row in rows])))]
+                    ("row0_offset_mv", 1000 * abs(first_row_offset(uniform[label])))]
+        drift.append(start_drift(table, high, PIXEL_NODES))
+
+    checker = read_table(folder / "wake_checker.dat")
+    high = logic_level(checker)
+    levels = [row["corrected"] for row in samples(checker, high)]
+    error = checker_error(levels, {"1p": uniform["1p"], "1u": uniform["1u"]})
+    drift.append(start_drift(checker, high, PIXEL_NODES))
+    figures += [("checker_error_mv", 1000 * error), ("start_drift_mv", 1000 * max(drift))]
     return figures
 
 
@@ -328,10 +349,11 @@ def swing_bench(folder):
     the last time out lies more than SETTLE_BAND from the unloaded out, worst of the two rows. It is
     looked for up to the load error's read point, because the load switch kicks out before valid has
     crossed half its swing on the way down."""
-    read, waves = {}, {}
+    read, waves, drift = {}, {}, []
     for name in ("unloaded",) + LOADS:
         table = read_table(folder / f"swing_{name}.dat")
         read[name] = samples(table, logic_level(table))
+        drift.append(start_drift(table, logic_level(table), ("pd0", "pd1")))
         waves[name] = (column(table, "time"), column(table, "out"))
         if len(read[name]) != 2:
             raise ReadoutError(f"swing_{name}.dat: {len(read[name])} valid windows, not 2")
@@ -339,7 +361,7 @@ def swing_bench(folder):
     error = max(abs(loaded["corrected"] - plain["corrected"])
                 for name in ("low", "high") for loaded, plain in zip(read[name], unloaded))
     figures = [("corrected_swing_mv", 1000 * (unloaded[0]["corrected"] - unloaded[1]["corrected"])),
-               ("load_error_mv", 1000 * error)]
+               ("load_error_mv", 1000 * error), ("start_drift_mv", 1000 * max(drift))]
 
     # settling after valid's rise
     settle = {}
@@ -370,21 +392,34 @@ def swing_bench(folder):
     return figures
 
 
+def column_swing_bench(folder):
+    """Rows 0 and 1 of the whole column, at 1 pA and 1 uA, read in the first two valid windows."""
+    table = read_table(folder / "column_swing.dat")
+    high = logic_level(table)
+    rows = samples(table, high)
+    if len(rows) != 2:
+        raise ReadoutError(f"column_swing.dat: {len(rows)} valid windows, not 2")
+    return [("corrected_swing_mv", 1000 * (rows[0]["corrected"] - rows[1]["corrected"])),
+            ("start_drift_mv", 1000 * start_drift(table, high, PIXEL_NODES))]
+
+
 MC_LABELS = ("1p", "1n", "1u")
 
 
 def mc_bench(folder):
-    held, corrected = {}, {}
+    held, corrected, drift = {}, {}, []
     for label in MC_LABELS:
         table = read_table(folder / f"mc_{label}.dat")
         high = logic_level(table)
         rows = samples(table, high)
         corrected[label] = [row["corrected"] for row in rows]
         held[label] = held_signals(table, high)
-    return list(fpn(held, corrected).items())
+        drift.append(start_drift(table, high, PIXEL_NODES))
+    return list(fpn(held, corrected).items()) + [("start_drift_mv", 1000 * max(drift))]
 
 
-BENCHES = {"column": column_bench, "wake": wake_bench, "mc": mc_bench, "swing": swing_bench}
+BENCHES = {"column": column_bench, "wake": wake_bench, "mc": mc_bench, "swing": swing_bench,
+           "column_swing": column_swing_bench}
 
 
 def main(argv):

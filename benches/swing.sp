@@ -11,6 +11,7 @@
 .include ../cells/core.sp
 .include sequencer_io.sp
 .param vdd=5 vddl=1.8 vrst=4.5 vrdrl=2.2 twake=0.4u cload=1e-18 precharge_high=0
+.option klu
 
 * supplies and fixed levels
 Vdd vdd 0 {vdd}
@@ -73,39 +74,39 @@ Cw_out out 0 20f
 .control
 set wr_vecnames
 set wr_singlescale
-save out valid vrdrl vddl rdr col pd0 pd1
+save out valid wake_req vrdrl vddl rdr col pd0 pd1
 
 * out unloaded
 tran 5n 7u
-linearize out valid vrdrl vddl rdr col pd0 pd1
-wrdata swing_unloaded.dat out valid vrdrl vddl rdr col pd0 pd1
+linearize out valid wake_req vrdrl vddl rdr col pd0 pd1
+wrdata swing_unloaded.dat out valid wake_req vrdrl vddl rdr col pd0 pd1
 
 * 0.5 pF precharged to 0 V
 alterparam cload=0.5p
 reset
 tran 5n 7u
-linearize out valid vrdrl vddl
-wrdata swing_low.dat out valid vrdrl vddl
+linearize out valid wake_req vrdrl vddl pd0 pd1
+wrdata swing_low.dat out valid wake_req vrdrl vddl pd0 pd1
 
 * 0.5 pF precharged to vdd
 alterparam precharge_high=1
 reset
 tran 5n 7u
-linearize out valid vrdrl vddl
-wrdata swing_high.dat out valid vrdrl vddl
+linearize out valid wake_req vrdrl vddl pd0 pd1
+wrdata swing_high.dat out valid wake_req vrdrl vddl pd0 pd1
 
 * 1 pF precharged to vdd
 alterparam cload=1p
 reset
 tran 5n 7u
-linearize out valid vrdrl vddl
-wrdata swing_high_1p.dat out valid vrdrl vddl
+linearize out valid wake_req vrdrl vddl pd0 pd1
+wrdata swing_high_1p.dat out valid wake_req vrdrl vddl pd0 pd1
 
 * 1 pF precharged to 0 V
 alterparam precharge_high=0
 reset
 tran 5n 7u
-linearize out valid vrdrl vddl
-wrdata swing_low_1p.dat out valid vrdrl vddl
+linearize out valid wake_req vrdrl vddl pd0 pd1
+wrdata swing_low_1p.dat out valid wake_req vrdrl vddl pd0 pd1
 .endc
 .end

@@ -12,8 +12,8 @@ XMn_k2 vp vn src vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.5
 XMn_k3 vp vn src vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 * copy for the beta ratio
 XMn_k4 vp vn src vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-* sets the core current, I = n UT ln 4 / R
-XRset src vss vss sky130_fd_pr__res_high_po w=0.5 l=86
+* sets the core current, I = n UT ln 4 / R, drawn as one straight strip
+XRset src vss vss sky130_fd_pr__res_high_po w=0.35 l=57.4
 * long for a low drain-voltage error in the mirror
 XMp_ref vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * copy of the PMOS diode
@@ -73,11 +73,4 @@ XMhold_p3 start start_b hold_p_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad
 * strong, holds start low at power-up
 XMhold_n start start_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-* internal wiring
-Cw_vp vp vss 5f
-Cw_vn vn vss 5f
-Cw_src src vss 2f
-Cw_start start vss 1f
-Cw_start_b start_b vss 1f
-Cw_kick kick vss 1f
 .ends bias

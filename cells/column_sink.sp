@@ -8,7 +8,7 @@
 * reference composite
 * wide cascode, holds x_ref near 0.3 V
 XMc_ref iref iref x_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-* narrow and long, its W/L step of 32 to the cascode sets x_ref
+* narrow and long, its W/L step of 16 to the cascode sets x_ref
 XMm_ref x_ref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * output composite, four copies of the reference
@@ -32,9 +32,4 @@ XMm_out4 x_out iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29
 * enable switch
 * drops under 10 mV at 8 uA with 4 V of gate drive
 XMen col en drain vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-
-* internal wiring
-Cw_x_ref x_ref vss 1f
-Cw_x_out x_out vss 2f
-Cw_drain drain vss 2f
 .ends column_sink

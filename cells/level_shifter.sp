@@ -27,8 +27,4 @@ XMoutb_p out_b node_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 * same as the out buffer
 XMoutb_n out_b node_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
-* internal wiring
-Cw_in_b in_b vss 1f
-Cw_node_a node_a vss 1f
-Cw_node_b node_b vss 1f
 .ends level_shifter

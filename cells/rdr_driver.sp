@@ -17,6 +17,4 @@ XMdn_sel line sel stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.
 * same as its twin
 XMdn_rdr stack rdr vrdrl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
-* internal wiring
-Cw_stack stack vss 1f
 .ends rdr_driver

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model  # noqa: E402
 import readout  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 HERE = Path(__file__).resolve().parent
 
 
@@ -32,16 +32,17 @@ def fitted_parameters(path):
 
 def transfer(run, path):
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=100)
-    fit_currents, check_currents = model.photocurrents(model.DECK.read_text())
+    currents = model.photocurrents(model.DECK.read_text())
+    fit_rows, check_rows = model.split_rows(currents)
     sweep = [10 ** (-12 + 0.02 * k) for k in range(301)]
-    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2", "C3")):
         folder = run / "spec" / "model" / corner
         parameters = fitted_parameters(folder / "model_parameters.svh")
-        for name, currents, marker in (("model_fit.dat", fit_currents, "o"), ("model_check.dat", check_currents, "x")):
-            table = readout.read_table(folder / name)
-            rows = model.corrected_levels(table, readout.logic_level(table))
-            axes.semilogx(currents, [1000 * row["corrected"] for row in rows], marker, color=colour, markersize=3.5,
-                          label=f"{corner}, extracted" if marker == "o" else None)
+        table = readout.read_table(folder / "model_burst.dat")
+        levels = [row["corrected"] for row in model.corrected_levels(table, readout.logic_level(table))]
+        for chosen, marker in ((fit_rows, "o"), (check_rows, "x")):
+            axes.semilogx([currents[row] for row in chosen], [1000 * levels[row] for row in chosen], marker,
+                          color=colour, markersize=3.5, label=f"{corner}, extracted" if marker == "o" else None)
         vrdrl = readout.column(table, "vrdrl")[-1]
         axes.semilogx(sweep, [1000 * model.model_corrected(parameters, i, vrdrl) for i in sweep], "-",
                       color=colour, linewidth=0.8)
@@ -77,7 +78,7 @@ def fpn(run, path):
 
 
 def burst(run, path):
-    table = readout.read_table(run / "spec" / "column" / "tt" / "column_ic0.dat")
+    table = readout.read_table(run / "spec" / "column" / "tt" / "column_ramp.dat")
     time = [1e6 * t for t in readout.column(table, "time")]
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 3.6), dpi=100,
                                           gridspec_kw={"height_ratios": [3, 1.4]})

@@ -115,10 +115,10 @@ def draw_core(layout):
         x, y = pin(instance, name)
         wire(canvas, "met2", [(0.15, y), (x, y)], 0.3)
         canvas.label("met2", net, 0.15, y)
+    # The row lines stop at the pixel's edge, where the column's row slice abuts it.
     for name in ("rdr", "vrst", "sel"):
         x, y = pin("pixel", name)
-        canvas.box("met1", 0, y - 0.2, pixel_x, y + 0.2)
-        canvas.label("met1", name, 0.2, y)
+        canvas.label("met1", name, pixel_x + 0.2, y)
 
     # top and bottom ports
     canvas.label("met2", "col", col[0], height - 0.2)

@@ -2,30 +2,32 @@
 // the RTL itself, so every strobe and valid window is cycle-exact. Each row's signal sample is
 // the sense node given by the EKV source law of the reset transistor M1, its reference sample is
 // vrdrl less the photocurrent times M1's on-resistance, and the readout chain scales their
-// difference onto out. The parameters default to the typical corner, as the model bench fitted them
-// there (datasheet, Model); the bench refits them at each corner from the transistor column.
+// difference onto out. The parameters default to the model bench's fit at the typical corner, which
+// burstpixelcolumn_fit.svh holds with the fits of the other corners; the bench refits them at each corner
+// from the transistor column.
 `timescale 1ns / 1ps
+`include "burstpixelcolumn_fit.svh"
 
 module burstpixelcolumn #(
     // sense node at the signal sample
-    parameter real VP      = 2.8908,     // pinch-off voltage of M1 with its gate at vrst (V)
-    parameter real N       = 1.3814,     // slope factor of M1
-    parameter real IS      = 115.08e-9,  // specific current of M1 (A)
-    parameter real IDARK   = 0.409e-12,  // sense-node leakage, and the bend of M1's slope at low current (A)
-    parameter real TEMP_C  = 25.0,       // temperature of the fit (C)
+    parameter real VP      = `BURSTPIXELCOLUMN_TT_VP,  // pinch-off voltage of M1 with its gate at vrst (V)
+    parameter real N       = `BURSTPIXELCOLUMN_TT_N,   // slope factor of M1
+    parameter real IS      = `BURSTPIXELCOLUMN_TT_IS,  // specific current of M1 (A)
+    parameter real IDARK   = `BURSTPIXELCOLUMN_TT_IDARK, // sense-node leakage, and the bend of M1's slope at low current (A)
+    parameter real TEMP_C  = `BURSTPIXELCOLUMN_TT_TEMP_C, // temperature of the fit (C)
 
     // sense node at the reference sample
-    parameter real VREF    = -0.05e-3,   // offset from vrdrl with no photocurrent (V)
-    parameter real RON     = 54.46e3,    // on-resistance of M1 with RDR low (ohm)
+    parameter real VREF    = `BURSTPIXELCOLUMN_TT_VREF, // offset from vrdrl with no photocurrent (V)
+    parameter real RON     = `BURSTPIXELCOLUMN_TT_RON, // on-resistance of M1 with RDR low (ohm)
 
     // readout chain, corrected = GAIN (signal - reference) + VOFF
-    parameter real GAIN    = 0.81792,
-    parameter real VOFF    = 21.08e-3,   // (V)
+    parameter real GAIN    = `BURSTPIXELCOLUMN_TT_GAIN,
+    parameter real VOFF    = `BURSTPIXELCOLUMN_TT_VOFF, // (V)
 
     // wake and supply
-    parameter real TBIAS   = 0.262e-6,   // en to a settled readout current (s)
-    parameter real IACTIVE = 70.40e-6,   // mean 5 V current while en is high (A)
-    parameter real ISLEEP  = 9.29e-9     // 5 V current after the burst (A)
+    parameter real TBIAS   = `BURSTPIXELCOLUMN_TT_TBIAS, // en to a settled readout current (s)
+    parameter real IACTIVE = `BURSTPIXELCOLUMN_TT_IACTIVE, // mean 5 V current while en is high (A)
+    parameter real ISLEEP  = `BURSTPIXELCOLUMN_TT_ISLEEP // 5 V current after the burst (A)
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -1,4 +1,5 @@
 import math
+import statistics
 import sys
 import tempfile
 import unittest
@@ -53,6 +54,16 @@ def burst(levels, vddl=1.8, vrdrl=2.2, held=None, period=1.8e-6, asleep=True, wa
     return table
 
 
+def with_sense_nodes(table, drifts=None, names=readout.PIXEL_NODES):
+    """Adds the sense nodes at 3 V to a burst() table. drifts maps a node to the volts by which it rises
+    linearly over the first 0.2 us, as after a start that was not the DC solution."""
+    drifts = drifts or {}
+    for name in names:
+        rise = drifts.get(name, 0.0)
+        table[name] = [3.0 + rise * min(t, 0.2e-6) / 0.2e-6 for t in table["time"]]
+    return table
+
+
 def settled(table, amplitudes, tau=15e-9, period=1.8e-6):
     """Adds amplitudes[row] * exp(-t / tau) to out in each row's valid window of a burst() table, t
     counted from valid's rise, which the readout puts half a step before the first high sample."""
@@ -74,7 +85,7 @@ def write_loads(folder, levels, kicks=None, taus=None):
     kicks, taus = kicks or {}, taus or {}
     for name, amplitude in LOADED.items():
         tau = taus.get(name, 15e-9)
-        table = burst(levels, kick=kicks.get(name, (1.0, 0.0)))
+        table = with_sense_nodes(burst(levels, kick=kicks.get(name, (1.0, 0.0))), names=("pd0", "pd1"))
         for row, row_tau in enumerate(tau if isinstance(tau, list) else [tau] * len(levels)):
             settled(table, [amplitude if k == row else 0.0 for k in range(len(levels))], row_tau)
         write(folder, f"swing_{name}.dat", table)
@@ -188,32 +199,80 @@ class Rows(unittest.TestCase):
         dark = list(self.LEVELS)
         dark[0] += 0.030
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "column_ic0.dat", burst(self.LEVELS))
-            write(folder, "column_dark.dat", burst(dark[:1]))
-            Checkerboard.write_reads(folder, {9: -0.0013})
+            write(folder, "column_ramp.dat", with_sense_nodes(burst(self.LEVELS)))
+            write(folder, "column_dark.dat", with_sense_nodes(burst(dark[:1]), names=("pd0",)))
             figures = dict(readout.column_bench(Path(folder)))
             self.assertEqual(figures["rows_in_order"], 16)
             self.assertAlmostEqual(figures["active_ua"], 40, delta=0.1)
             self.assertAlmostEqual(figures["dark_step_mv"], 30, delta=0.01)
-            self.assertAlmostEqual(figures["checker_error_mv"], 1.3, delta=0.01)
+            self.assertAlmostEqual(figures["start_drift_mv"], 0.0, delta=1e-9)
 
     def test_column_bench_needs_the_dark_run(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "column_ic0.dat", burst(self.LEVELS))
+            write(folder, "column_ramp.dat", with_sense_nodes(burst(self.LEVELS)))
             with self.assertRaises(readout.ReadoutError):
                 readout.column_bench(Path(folder))
+            write(folder, "column_dark.dat", with_sense_nodes(burst([]), names=("pd0",)))
+            with self.assertRaises(readout.ReadoutError):
+                readout.column_bench(Path(folder))
+
+    def test_column_bench_needs_the_sense_nodes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "column_ramp.dat", burst(self.LEVELS))
+            write(folder, "column_dark.dat", with_sense_nodes(burst(self.LEVELS[:1]), names=("pd0",)))
+            with self.assertRaises(readout.ReadoutError):
+                readout.column_bench(Path(folder))
+
+    @staticmethod
+    def write_wake(folder, uniform, checker=None):
+        for label, levels in uniform.items():
+            write(folder, f"wake_uniform_{label}.dat", with_sense_nodes(burst(levels)))
+        write(folder, "wake_checker.dat", with_sense_nodes(burst(checker or Checkerboard.checker({}))))
 
     def test_wake_bench_from_files(self):
         levels = [0.5] * 16
         levels[0] = 0.51
+        uniform = {"1n": levels, "1p": Checkerboard.UNIFORM["1p"], "1u": Checkerboard.UNIFORM["1u"]}
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "wake_ic0.dat", burst(levels))
-            figures = dict(readout.wake_bench(Path(folder)))
-        # row 0 is 10 mV off, so the first good sample is row 1: 0.5 + 1.8 + 0.6 us - 0.2 us after the request
-        self.assertAlmostEqual(figures["first_valid_us"], 2.7, delta=0.01)
-        self.assertAlmostEqual(figures["row_us"], 1.8, delta=0.01)
-        self.assertAlmostEqual(figures["row0_error_mv"], 10, delta=0.01)
-        self.assertAlmostEqual(figures["row0_offset_mv"], 10, delta=0.01)
+            self.write_wake(folder, uniform, Checkerboard.checker({9: -0.0013}))
+            figures = readout.wake_bench(Path(folder))
+        by_name = {}
+        for name, value in figures:
+            by_name.setdefault(name, []).append(value)
+        # row 0 is 10 mV off at 1 nA, so the first good sample is row 1: 0.5 + 1.8 + 0.6 us - 0.2 us after the request
+        self.assertAlmostEqual(max(by_name["first_valid_us"]), 2.7, delta=0.01)
+        self.assertAlmostEqual(min(by_name["first_valid_us"]), 0.9, delta=0.01)
+        self.assertAlmostEqual(max(by_name["row_us"]), 1.8, delta=0.01)
+        self.assertEqual(len(by_name["row0_error_mv"]), 3)
+        self.assertAlmostEqual(max(by_name["row0_error_mv"]), 10, delta=0.01)
+        self.assertEqual(len(by_name["row0_offset_mv"]), 3)
+        self.assertAlmostEqual(max(by_name["row0_offset_mv"]), 10, delta=0.01)
+        self.assertAlmostEqual(by_name["checker_error_mv"][0], 1.3, delta=0.01)
+        self.assertAlmostEqual(by_name["start_drift_mv"][0], 0.0, delta=1e-9)
+
+    def test_wake_bench_row0_offset_at_1u(self):
+        bright = list(Checkerboard.UNIFORM["1u"])
+        bright[0] = statistics.median(bright[1:15]) - 0.0017
+        uniform = {"1n": [0.5] * 16, "1p": Checkerboard.UNIFORM["1p"], "1u": bright}
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_wake(folder, uniform)
+            figures = readout.wake_bench(Path(folder))
+        self.assertAlmostEqual(max(value for name, value in figures if name == "row0_offset_mv"), 1.7, delta=1e-6)
+
+    def test_wake_bench_needs_every_read(self):
+        uniform = {"1n": [0.5] * 16, "1p": Checkerboard.UNIFORM["1p"], "1u": Checkerboard.UNIFORM["1u"]}
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_wake(folder, uniform)
+            for name in ("wake_uniform_1u.dat", "wake_checker.dat"):
+                path = Path(folder) / name
+                saved = path.read_text()
+                path.unlink()
+                with self.assertRaises(readout.ReadoutError, msg=name):
+                    readout.wake_bench(Path(folder))
+                path.write_text(saved)
+            write(folder, "wake_checker.dat", with_sense_nodes(burst(Checkerboard.checker({})[:15])))
+            with self.assertRaises(readout.ReadoutError):
+                readout.wake_bench(Path(folder))
 
     def test_first_row_offset_leaves_out_the_last_row(self):
         levels = [0.5] * 16
@@ -331,26 +390,44 @@ class Checkerboard(unittest.TestCase):
         with self.assertRaises(readout.ReadoutError):
             readout.checker_error(self.checker({}), dict(self.UNIFORM, **{"1u": self.UNIFORM["1u"] + [0.39]}))
 
-    def test_column_bench_needs_every_read(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write(folder, "column_ic0.dat", burst(Rows.LEVELS))
-            write(folder, "column_dark.dat", burst(Rows.LEVELS[:1]))
-            self.write_reads(folder, {}, checker_rows=15)
-            with self.assertRaises(readout.ReadoutError):
-                readout.column_bench(Path(folder))
-            self.write_reads(folder, {})
-            (Path(folder) / "column_uniform_1u.dat").unlink()
-            with self.assertRaises(readout.ReadoutError):
-                readout.column_bench(Path(folder))
-            self.write_reads(folder, {})
-            path = Path(folder) / "column_uniform_1p.dat"
-            path.write_text(path.read_text().replace("1.800000000e+00", "1.8x", 1))
-            with self.assertRaises(readout.ReadoutError):
-                readout.column_bench(Path(folder))
-            self.write_reads(folder, {})
-            write(folder, "column_dark.dat", burst([]))
-            with self.assertRaises(readout.ReadoutError):
-                readout.column_bench(Path(folder))
+
+class StartDrift(unittest.TestCase):
+    def test_known_answer(self):
+        # pd3 rises 2 mV over the first 0.2 us; the request crosses half its swing at 0.1975 us, between the
+        # table's points, so the quiet stretch runs from 0.1 to 0.1875 us and sees 0.875 mV of it
+        table = with_sense_nodes(burst([0.5] * 16), {"pd3": 0.002})
+        self.assertAlmostEqual(readout.start_drift(table, 1.8, readout.PIXEL_NODES), 0.000875, delta=1e-9)
+
+    def test_falling_node_counts_alike(self):
+        table = with_sense_nodes(burst([0.5] * 16), {"pd7": -0.002})
+        self.assertAlmostEqual(readout.start_drift(table, 1.8, readout.PIXEL_NODES), 0.000875, delta=1e-9)
+
+    def test_worst_node_in_either_order(self):
+        for drifts in ({"pd0": 0.001, "pd15": 0.004}, {"pd0": 0.004, "pd15": 0.001}):
+            with self.subTest(drifts=drifts):
+                table = with_sense_nodes(burst([0.5] * 16), drifts)
+                self.assertAlmostEqual(readout.start_drift(table, 1.8, readout.PIXEL_NODES), 0.00175, delta=1e-9)
+
+    def test_still_nodes_read_zero(self):
+        table = with_sense_nodes(burst([0.5] * 16))
+        self.assertEqual(readout.start_drift(table, 1.8, readout.PIXEL_NODES), 0.0)
+
+    def test_request_must_rise_once(self):
+        table = with_sense_nodes(burst([0.5] * 16))
+        table["wake_req"] = [0.0] * len(table["time"])
+        with self.assertRaises(readout.ReadoutError):
+            readout.start_drift(table, 1.8, readout.PIXEL_NODES)
+        table["wake_req"] = [1.8 if (k // 40) % 2 else 0.0 for k in range(len(table["time"]))]
+        with self.assertRaises(readout.ReadoutError):
+            readout.start_drift(table, 1.8, readout.PIXEL_NODES)
+
+    def test_early_request_or_missing_node_fails(self):
+        table = with_sense_nodes(burst([0.5] * 16, wake_at=0.1e-6))
+        with self.assertRaises(readout.ReadoutError):
+            readout.start_drift(table, 1.8, readout.PIXEL_NODES)
+        table = with_sense_nodes(burst([0.5] * 16), names=("pd0",))
+        with self.assertRaises(readout.ReadoutError):
+            readout.start_drift(table, 1.8, readout.PIXEL_NODES)
 
 
 class Settling(unittest.TestCase):

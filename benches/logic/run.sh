@@ -14,7 +14,7 @@ run_bench() {
   local top=$1 figure=$2
   local log=$work/$top.log
 
-  iverilog -g2012 -s "$top" -o "$work/$top.vvp" "${sources[@]}" "$root/benches/logic/$top.sv"
+  iverilog -g2012 -I "$root/model" -s "$top" -o "$work/$top.vvp" "${sources[@]}" "$root/benches/logic/$top.sv"
   vvp -n "$work/$top.vvp" > "$log"
 
   grep -v -E "^$figure = " "$log" || true
