@@ -302,7 +302,8 @@ UNIFORM_LABELS = ("1n", "1p", "1u")
 
 def wake_bench(folder):
     """The uniform reads give the wake time, the row period and row 0 against row 15 and against rows 1
-    to 14. The checkerboard is judged against the uniform reads at 1 pA and 1 uA."""
+    to 14, the last at 1 uA apart from the dimmer reads. The checkerboard is judged against the uniform
+    reads at 1 pA and 1 uA."""
     figures, uniform, drift = [], {}, []
     for label in UNIFORM_LABELS:
         name = f"wake_uniform_{label}.dat"
@@ -320,8 +321,9 @@ def wake_bench(folder):
         uniform[label] = [row["corrected"] for row in rows]
         figures += [("first_valid_us", 1e6 * (first["rise"] - wake[0])),
                     ("row_us", 1e6 * max(b - a for a, b in zip(starts, starts[1:]))),
-                    ("row0_error_mv", 1000 * abs(rows[0]["corrected"] - last)),
-                    ("row0_offset_mv", 1000 * abs(first_row_offset(uniform[label])))]
+                    ("row0_error_mv", 1000 * abs(rows[0]["corrected"] - last))]
+        offset = 1000 * abs(first_row_offset(uniform[label]))
+        figures.append(("row0_offset_1u_mv" if label == "1u" else "row0_offset_mv", offset))
         drift.append(start_drift(table, high, PIXEL_NODES))
 
     checker = read_table(folder / "wake_checker.dat")

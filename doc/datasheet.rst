@@ -344,8 +344,7 @@ Model
 simulation. It runs in Icarus Verilog 13 (``-g2012``), and Verilator 5 reads it without error
 (``--lint-only --timing``). It holds the sequencer RTL
 itself, so every strobe and valid window is cycle-exact, and reduces the analog chain to its
-transfer. Its pins are those of the macro, with each row's photocurrent as a real input
-``iph[0:15]`` (A), vrdrl as a real input, out as a real output and ``idd``, the current drawn from
+transfer. Its ports are the column's, with each row's photocurrent as a real input ``iph[0:15]`` (A), vrdrl as a real input, out as a real output and ``idd``, the current drawn from
 the 5 V supplies, as a real output.
 
 Each row's signal sample is the sense node given by the EKV source law of M1 with its gate at vrst,
@@ -365,86 +364,30 @@ which happens only with a clock well above 10 MHz, gives a warning and outputs v
 last level in sleep, where the macro's out floats.
 
 The parameters are fitted at each corner by the model bench (``make model CORNER=tt|ss|ff``, and
-``signoff run`` at every corner), a command bench that simulates the whole column on its extracted
-cells with the co-simulated sequencer. Its first run reads sixteen rows from 1 pA to 1 uA in
-0.4-decade steps. The source law is fitted to the sense node at each row's signal sample, the
-reference line to the sense node at its reference sample and the chain to the corrected outputs, so
-the fit follows the column's own read sequence, and the 6 mV that each dim row's sense node loses
-when its sel rises is in the data. TBIAS is the time from en until the 5 V current stays within 5 % of
-its level at the end of the 2 us settling period, IACTIVE the mean 5 V current from en rising to en
-falling, and ISLEEP the 5 V current about 1 us after en falls. The second run reads 3 pA, 50 pA, 2 nA, 70 nA and 600 nA, which the
-fit does not use, each in three row positions (3 pA in four). The bench then runs the model in
-Icarus with the fitted parameters over the same burst and prints the worst difference of vrdrl - out
-at each check photocurrent. The module's defaults are the tt fit.
+``signoff run`` at every corner), a command bench that simulates the extracted column with the
+co-simulated sequencer. One burst reads sixteen rows in photocurrent order. Eleven of them, from
+1 pA to 1 uA, serve the fit, and the other five carry the check photocurrents 3 pA, 50 pA, 2 nA,
+70 nA and 600 nA, each at least 0.2 decades from every fit row. The source law is fitted to the sense
+node at each fit row's signal sample, the reference line to the sense node at its reference sample
+and the chain to the corrected outputs, so the fit follows the column's own read sequence, and the
+6 mV that each dim row's sense node loses when its sel rises is in the data. TBIAS is the time from
+en until the 5 V current stays within 5 % of its level at the end of the 2 us settling period,
+IACTIVE the mean 5 V current from en rising to en falling, and ISLEEP the 5 V current about 1 us
+after en falls. The bench then runs the model in Icarus over the same burst twice, once with the
+parameters just fitted and once as shipped with its defaults, and prints the worst difference of
+vrdrl - out at the check rows for each.
 
-.. list-table:: Fitted parameters and agreement, model bench in the run named under Characteristics
-   :header-rows: 1
+The fits of every corner are kept in ``model/burstpixelcolumn_fit.svh``, which
+``python3 benches/model.py collect`` writes from the model folders of a whole run (``make model_fit``),
+and the module's defaults are its tt values. The table below is written from the same file. Compile
+the model with ``-I model`` so that it finds the file. Because the bench also runs the shipped
+model against the transistors at tt, a fit file that no longer matches the column fails CI.
 
-   * - Parameter
-     - tt
-     - ss_cold
-     - ff_hot
-   * - VP (V)
-     - 2.891
-     - 2.827
-     - 2.975
-   * - N
-     - 1.381
-     - 1.426
-     - 1.312
-   * - IS (nA)
-     - 115.1
-     - 123.3
-     - 99.3
-   * - IDARK (fA)
-     - 409
-     - under 0.1
-     - 1820
-   * - VREF (mV)
-     - -0.05
-     - -0.04
-     - -0.06
-   * - RON (kohm)
-     - 54.5
-     - 46.2
-     - 66.3
-   * - GAIN
-     - 0.818
-     - 0.825
-     - 0.807
-   * - VOFF (mV)
-     - 21.1
-     - 18.2
-     - 23.3
-   * - TBIAS (us)
-     - 0.26
-     - 0.27
-     - 0.25
-   * - IACTIVE (uA)
-     - 70.4
-     - 55.8
-     - 91.7
-   * - ISLEEP (nA)
-     - 9.3
-     - 8.9
-     - 14.3
-   * - Difference at 3 pA, 50 pA, 2 nA, 70 nA, 600 nA (mV)
-     - 1.9, 2.3, 5.3, 3.7, 2.2
-     - 4.1, 0.2, 5.1, 4.7, 1.9
-     - 2.4, 3.3, 4.1, 2.2, 2.5
-   * - Worst difference at the sixteen fitted photocurrents (mV)
-     - 6.2
-     - 6.8
-     - 5.1
-   * - First valid sample, model against transistors (ns)
-     - 0.3
-     - 0.3
-     - 0.3
+.. include:: model_fit.rst
 
 IDARK stands for the junction leakage of the sense node and for the smaller slope of the kit's M1
 below 10 pA, which the law with a constant N cannot follow otherwise, so it is not a leakage figure
-(design notes). IACTIVE differs from the active current above because the model bench's rows carry
-other photocurrents. The model is valid at the 10 MHz row timing, for photocurrents of 1 pA to 1 uA.
+(design notes). The model is valid at the 10 MHz row timing, for photocurrents of 1 pA to 1 uA.
 
 Sequencer
 ---------

@@ -342,3 +342,49 @@ wiring while rr is closed (about 0.6 mV). And rz resets ota_in for one cycle onl
 still slewing about 1.3 V up from the previous row's reference, so ota_in floats from cycle 9 to 10
 with an error of 36 to 39 mV that depends on the previous row, and rs passes about 1.3 % of it onto
 Cs. Both are inside the 2 mV of the ``checkerboard`` row, so neither was changed.
+
+A start built by a transient
+----------------------------
+
+Twice an operating point failed without any figure saying so, and ngspice built the start from a
+short transient instead. Every transient bench now prints how far its slowest nodes move before the
+first stimulus (``start_drift_mv``, or ``start_drift_na`` for a current), and a row of our own holds
+it at every corner. To see that the figure catches such a start, ``tests/cases/column_transient_start.patch``
+was applied to a copy of the project at commit 66423c1 with this build's benches and run with
+``signoff sim signoff/burstpixelcolumn.toml column --corner tt``. Its ``optran 0 0 0`` skips the
+Newton iteration, gmin stepping and source stepping, as a failed operating point does. The column
+bench then printed ``start_drift_mv = 3.44`` against 2e-7 mV without the patch and against the
+row's 0.1 mV, and the dark row read 240.6 mV above row 0 at 1 pA instead of 100.9 mV (core and
+pixels extracted, the other leaves as schematics).
+
+Model bench fell back to a transient start at ss_cold
+-----------------------------------------------------
+
+The first model bench on the extracted column (``signoff sim signoff/burstpixelcolumn.toml model
+--corner tt,ss_cold,ff_hot,ss_hot``, before commit 7c0c25d) printed ``start_drift_mv = 2.93`` at
+ss_cold against 0.1 mV, and the fit put IDARK at 128 pA there against 0.49 pA at tt. Its log held
+the three "stepping failed" lines, "Transient op started", and a warning that the nodes of the deck's
+``.ic`` do not exist. The model bench assembles its own deck, and signoff renames node references
+into an extracted cell only in plain decks, so ``v(xcolumn.xcore.xsampler.cs)`` missed the flat
+``xcolumn.xcore_xsampler_cs``. Without the ``.ic``, Cs, Cr and the OTA input float in sleep on
+leakage alone, and the operating point failed as it had in one mismatch sample before.
+
+``benches/model.py`` now renames an ``.ic`` reference into a cell that the netlist holds flat. The
+same run then gave a drift of 2e-7 mV, IDARK of 0.01 fA and a worst check error of 5.18 mV at
+ss_cold.
+
+Fan lines notched in DRC
+------------------------
+
+The first DRC of the whole column (``signoff run signoff/drawn.toml --only drc``) failed met2 and met3
+spacing at (-8.5, 98.7) in both decks. The s2_b line leaves its shifter at y 99.015 and enters the
+core at y 98.4, so its two via pads sat 0.6 um apart on one 0.3 um line, with a notch between them
+that the spacing rules see. A fan line whose ends lie closer than 1.5 um is now filled to pad width.
+
+Bias start-up read 6 us with trapezoidal integration
+----------------------------------------------------
+
+The bench of the bias alone (``benches/bias_alone.sp``) first ran with the default integration. Its
+metered sink-branch current alternated by tens of percent from one time point to the next, so the
+current never stayed within 5 % and ``start_us`` read 6 us. Gear integration, as in the column's
+bias bench, gives 0.23 us at tt.

@@ -245,7 +245,8 @@ class Rows(unittest.TestCase):
         self.assertAlmostEqual(max(by_name["row_us"]), 1.8, delta=0.01)
         self.assertEqual(len(by_name["row0_error_mv"]), 3)
         self.assertAlmostEqual(max(by_name["row0_error_mv"]), 10, delta=0.01)
-        self.assertEqual(len(by_name["row0_offset_mv"]), 3)
+        self.assertEqual(len(by_name["row0_offset_mv"]), 2)
+        self.assertEqual(len(by_name["row0_offset_1u_mv"]), 1)
         self.assertAlmostEqual(max(by_name["row0_offset_mv"]), 10, delta=0.01)
         self.assertAlmostEqual(by_name["checker_error_mv"][0], 1.3, delta=0.01)
         self.assertAlmostEqual(by_name["start_drift_mv"][0], 0.0, delta=1e-9)
@@ -257,7 +258,9 @@ class Rows(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.write_wake(folder, uniform)
             figures = readout.wake_bench(Path(folder))
-        self.assertAlmostEqual(max(value for name, value in figures if name == "row0_offset_mv"), 1.7, delta=1e-6)
+        self.assertAlmostEqual(dict(figures)["row0_offset_1u_mv"], 1.7, delta=1e-6)
+        # the 1 pA read rises 0.1 mV a row, so its row 0 sits 0.75 mV below the median of rows 1 to 14
+        self.assertAlmostEqual(max(value for name, value in figures if name == "row0_offset_mv"), 0.75, delta=1e-6)
 
     def test_wake_bench_needs_every_read(self):
         uniform = {"1n": [0.5] * 16, "1p": Checkerboard.UNIFORM["1p"], "1u": Checkerboard.UNIFORM["1u"]}
