@@ -36,10 +36,11 @@ Xcolumn vdd 0 vddl vrst vrdrh vrdrl en rdr s1 s2 rs rr rz cl out
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 column
 Cout out 0 0.5p
 
-* The column line, the clamp node, the OTA output and out float in sleep, where only leakage sets
-* them. Without a starting level the operating point failed in two mismatch samples at ss_cold and
-* fell back to a transient start. Each burst drives them before they are read.
-.ic v(xcolumn.col)=0 v(xcolumn.xcore.hold)=0 v(xcolumn.xcore.drive)=0 v(out)=0
+* The clamp node, the OTA output and out float in sleep, where only leakage sets them. Without a
+* starting level the operating point failed in two mismatch samples at ss_cold and fell back to a
+* transient start. Each burst drives them before they are read. The column line is left free,
+* because released from 0 V it leaks upward at ff_hot and kicks row 0's sense node by 0.07 mV.
+.ic v(xcolumn.xcore.hold)=0 v(xcolumn.xcore.drive)=0 v(out)=0
 Cvalid valid 0 20f
 Cbusy busy 0 20f
 

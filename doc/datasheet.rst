@@ -9,11 +9,10 @@ to vrdrl, which clamps the sense node near vrdrl (vr). The difference vs - vr no
 offsets of the follower, the select switch or the column. A clamp turns it into a level against
 vrdrl, and a unity-gain driver presents it on ``out`` as vrdrl - out = k (vs - vr).
 
-The core (one pixel, the sampler, the OTA, the clamp and the out driver) is drawn, and the column
-uses the drawn pixel for all sixteen rows. Unless a figure says otherwise it comes from the
-extracted core and pixels, with the column sink, the bias, the level shifters and the RDR drivers
-as schematics. A real-number SystemVerilog model of the macro (``model/burstpixelcolumn.sv``) serves
-chip-level simulation.
+The whole column is drawn as one cell: the sixteen pixels with their row slices, the readout core,
+the switch shifters, the bias and the column sink. Unless a figure says otherwise it comes from the
+extracted column, with the sequencer co-simulated as RTL. A real-number SystemVerilog model of the
+column (``model/burstpixelcolumn.sv``) serves chip-level simulation.
 
 Pins
 ----
@@ -86,6 +85,8 @@ Operating conditions
      - up to 1 pF, switched on at valid's rise from either rail
    * - Interval between bursts
      - at least 5 ms where pixels sit near 1 pA (see Pixel recovery)
+   * - clk in sleep
+     - stopped, for the power-down figure (see Sleep and the clock)
 
 The corners of every figure below are tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V, 1.62 V, -20 C,
 resistors and capacitors high), ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and capacitors low) and
@@ -311,9 +312,6 @@ One burst of the column bench at tt: out, and below it wake_req, busy and valid.
 vrdrl by the clamp while the bias settles, and each valid window then carries one row, from 1 pA in
 row 0 to 1 uA in row 15.
 
-.. image:: core.png
-
-The drawn core, pixel at the top, then the sampler, the OTA, the clamp and the out driver.
 
 Temporal noise
 --------------
@@ -407,6 +405,19 @@ slow view bounds the range, while the fast view stops 30 mV short of its top. Th
 195 cells (39 flip-flops) besides taps and fill, a worst setup slack of 77.6 ns, a worst hold slack of
 0.159 ns and no violation after detailed routing.
 
+Sleep and the clock
+-------------------
+
+The sequencer sees wake_req only through its two clocked synchroniser stages, so a request is
+caught only while clk runs. The power-down figure above is taken with the clock stopped. With the
+10 MHz clock running through sleep the sequencer's gates draw CLK_TT uA from vddl at tt and
+CLK_FF uA at ff_hot (second run of the powerdown bench, gate-level sequencer on the kit's cells, in
+the run named under Characteristics), far above the 200 nA of the power-down row. Until the macro
+gates its own clock, a chip must stop clk in sleep and start it again before it raises wake_req,
+or pay that current.
+
+When en falls at the end of a burst the out driver turns off and out floats. SLEEP_ENTRY
+
 Pixel recovery and burst interval
 ---------------------------------
 
@@ -430,14 +441,68 @@ sense node, so every simulation of this macro runs with gmin = 1 fS.
 Layout
 ------
 
-The core is drawn by the files in ``layout/`` (one a cell, assembled by ``layout/core.py``) and passes the kit's KLayout DRC deck, Magic's full
-DRC and netgen LVS for each of its cells and for the whole (``signoff run signoff/core.toml``). The
-cells are stacked with the pixel on top, so pixels 1 to 15 continue the column line upward at the
-same 15 um pitch. The row lines (rdr, vrst, sel) run across the pixel on met1 and enter the core at
-its left edge, like every strobe, bias and enable pin. vdd, vss, vrdrl and en run up a met3 channel
-along the left edge and are pinned at its foot, out is pinned at the bottom edge and col and pd at
-the pixel.
+Each cell is drawn by its own file in ``layout/`` with the helpers of ``layout/draw.py``. The core
+(``layout/core.py``) stacks the out driver, the clamp, the OTA, the sampler and row 0's pixel, and the
+column (``layout/column.py``) stacks pixels 1 to 15 on it at the same 15 um pitch, so the column line
+runs straight up through every pixel to the column sink above the top row, away from the clamp node.
+Each row slice abuts its pixel, and the slice's sel_h, vrst and RDR lines run straight on into the
+pixel on met1, with the slice's switching nodes at the side away from it. Left of the core are the
+fan of strobe and bias lines on met3 and the stack of eight switch shifters, and the bias sits below
+the core. The supplies run up a met3 bus along the left edge, every logic input and sel line enters
+at the left edge on met2, out leaves at the bottom edge and each pd is labelled at its pixel. Every
+cell and the column pass the kit's KLayout DRC deck, Magic's full DRC and netgen LVS
+(``signoff run signoff/drawn.toml``).
 
-The pixel's sense node lies between the vrst line and the vss line. Its extracted wiring
-capacitance is 0.50 fF to vss, 0.21 fF to vrst and under 0.04 fF to every other net, with none to
-sel, col or any net of the readout, so row 0 inside the core reads like the other rows.
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Contents
+   * - column
+     - 108.5 x 460.7
+     - everything below, with the wiring between
+   * - core
+     - 64.9 x 146.9
+     - row 0's pixel, sampler, OTA, clamp, out driver
+   * - pixel
+     - 15.0 x 15.0
+     - M1 (2/10), follower, select
+   * - row_slice
+     - 21.1 x 15.0
+     - one level shifter and one RDR driver
+   * - level_shifter
+     - 13.55 x 15.0
+     - input inverter on vddl, cross-coupled latch, two output buffers
+   * - rdr_driver
+     - 7.55 x 15.0
+     - NAND of sel_h and rdr_h to vrdrh and vrdrl
+   * - bias
+     - 31.8 x 64.5
+     - beta multiplier (1:4 pair in common centroid, Rset one straight res_high_po with dummies),
+       start-up latch, outputs
+   * - column_sink
+     - 33.4 x 16.8
+     - cascoded 1:4 mirror, mirror and cascode rows interdigitated with dummies, enable switch
+   * - sampler
+     - 52.0 x 38.5
+     - Cs, Cr and their transmission gates
+   * - ota
+     - 39.1 x 18.5
+     - two-stage Miller OTA
+   * - clamp
+     - 28.0 x 34.4
+     - Cc and the clamp switch
+   * - driver
+     - 43.4 x 22.0
+     - class-AB out driver
+
+The pixel's sense node lies between the vrst line and the vss line. In the column's extraction it has
+0.50 fF to vss, 0.21 fF to vrst and under 0.04 fF to every other net, with none to sel, col or any
+net of the readout, the same in row 0 inside the core as in row 15. The extraction holds capacitance only, with one
+ground, so it shows the wiring's coupling and connectivity and not coupling through the substrate.
+
+.. image:: column.png
+
+The drawn column, bias at the bottom, the core above it with the switch shifters and the supply bus
+to its left, then the sixteen rows with their slices and the column sink at the top.

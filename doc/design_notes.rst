@@ -388,3 +388,26 @@ The bench of the bias alone (``benches/bias_alone.sp``) first ran with the defau
 metered sink-branch current alternated by tens of percent from one time point to the next, so the
 current never stayed within 5 % and ``start_us`` read 6 us. Gear integration, as in the column's
 bias bench, gives 0.23 us at tt.
+
+Row 0 at 1 uA reads 1.2 mV off the other rows at ss_hot
+-------------------------------------------------------
+
+The wake bench's uniform read at 1 uA, added for row 0 against rows 1 to 14, printed
+``row0_offset_1u_mv`` of 1.17 mV at ss_hot and 0.70 mV at tt against 1 mV (clean-clone ``.ci/run``
+of commit 7c0c25d), while every other row lies within 0.3 mV of the median and the 1 nA and 1 pA
+reads stay within 0.7 mV. A probe of Cs, Cr, ota_in, the clamp node and col through rows 0 to 2 (a
+scratch copy of the wake deck, ``signoff sim`` at ss_hot and tt, not kept) shows two parts.
+
+- Cr. Row 0's Cr enters its reference sample at 1.215 V, the level shared in the settling period,
+  while the later rows' Cr enters at 0.951 V (ss_hot). That is the previous row's reference of
+  0.799 V raised by about 150 mV where rr opens on the same edge on which rz closes. The follower
+  settles Cr with a time constant of about 47 ns there, so after the 300 ns of tracking row 0's Cr
+  stands 0.42 mV above the others'. At tt the same difference is 0.02 mV.
+- The readout chain. Cs, Cr and col agree to 0.02 mV between rows 0 and 1 at tt, yet row 0 reads
+  0.70 mV off, so most of the tt part comes from the OTA and clamp, whose state before row 0 is the
+  settling period's and not a previous row's readout.
+
+No change has been tried yet. The row ``row0_offset_bright`` stands in ``signoff/pending`` with its
+figure. The levers are a settling period that ends like a row's readout (Cr and the OTA left at a
+reference level through rr, and cl opened from a readout), and moving rz one cycle off rr's opening
+edge, which would take the 150 mV step off every row's Cr.

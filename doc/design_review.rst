@@ -264,8 +264,97 @@ and add the second mode (MR2, MR8), and stay open until then.
        bench. Its error comes from the column step coupling into Cr and from ota_in's short
        reset (design notes); both are inside the row, so neither was changed.
      - column bench: ``checker_error_mv`` 1.08 (tt), 0.62 (ss_cold), 0.76 (ff_hot) and 0.56 (ss_hot) against 2 mV (row ``checkerboard``).
-   * - MR1, MR2, MR3, MR4, MR6, MR8, MR9, MR10
+   * - MR1, MR2, MR3, MR4, MR6, MR8, MR10
      - See the plan's review.
      - serious or minor
-     - Open, for the builds named above.
+     - Open, for the builds named above. MR9 and the bias fault of MR5 are closed in the next
+       table.
      - none yet
+
+Review of the repairs as built
+------------------------------
+
+The build of repairs was read again before the column was drawn whole. The five cases below were
+mended first, and the rest of the column was then drawn and every transistor row rerun on its
+extraction. The covering runs are ``.ci/run`` (``make check``) on a clean clone of commit RUNCOMMIT
+unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - RB1
+     - The shipped model's defaults and the datasheet's model table were older than the out driver,
+       the primed first row and the supply fix (IACTIVE 70.40 uA against 64.5 uA), and only the
+       copy that the bench refits every run was judged.
+     - serious
+     - The model bench writes each corner's fit, ``python3 benches/model.py collect``
+       (``make model_fit``) gathers them into the generated ``model/burstpixelcolumn_fit.svh``, the
+       model's defaults are its tt values and ``python3 benches/model.py table`` writes the
+       datasheet's table from it. The bench also runs the shipped model, not refitted.
+     - rows ``model_shipped`` and ``model_shipped_current`` at tt: SHIPPED_ERR mV against 10 mV
+       and SHIPPED_CUR % against 1 %. With the old defaults the same bench read 5.06 mV and
+       8.8 % (``signoff sim`` at tt before commit 7c0c25d), so a stale file fails.
+   * - RB2
+     - No bench showed that its transient started from the DC solution; a failed operating point
+       twice left the 1 pA sense nodes about 0.17 V low unnoticed.
+     - serious
+     - Every transient bench prints the largest movement of its slowest nodes before its first
+       stimulus, with a row of our own at every corner (column, wake, mc, swing, model, powerdown,
+       bias and, in the drawn configuration, column_swing, bias_alone, shifter, rdr_line). The
+       cosim_walk bench already checks every output low from its first sample. The column benches
+       now also start the column line, the clamp node, the OTA output and out at 0 V (design
+       notes).
+     - worst START_WORST mV against 0.1 mV. A forced transient start read 3.44 mV
+       (``tests/cases/column_transient_start.patch``, design notes). The rows caught two real
+       failures while this build was made: the model bench at ss_cold and, in the first clean-clone
+       run of commit 7c0c25d, two mismatch samples at ss_cold (0.99 mV, residual FPN 3.5 %) and the
+       powerdown bench at ss_cold (0.61 mV).
+   * - RB3
+     - A clean-clone ``.ci/run`` took 33 min 22 s and 227 CPU minutes on 8 cores with 117 full-burst
+       transients, too much for a 2-core machine once the column is extracted.
+     - serious
+     - ``.option klu`` in every transient deck (none in the noise bench). The column bench keeps
+       its ramp read and the dark row. The wake bench reads 1 nA from vdd and 1 pA, 1 uA and the
+       checkerboard from 0 V, so no burst is run twice. The model bench fits and checks on one
+       burst. Samples and corners are unchanged.
+     - TRANSIENTS full-burst transients (25 us or more), RUN_TIME and CPU_MIN CPU minutes on
+       8 cores (``doc/budget.rst``).
+   * - RB4
+     - The datasheet did not state the clock rule in sleep, its plots, the noise estimate and the
+       crossings predated the driver, power-down was given twice with two values, and the
+       README's diagram called the out driver an OTA.
+     - minor
+     - Datasheet and README regenerated from the run named there, the clock rule and vddl's
+       current with the clock running stated, power-down given once, the diagram mended.
+     - README, datasheet. Plots and ``make noise`` from the same run; ``make crossings`` as in
+       ``doc/budget.rst``.
+   * - RB5
+     - row0_offset was read at 1 nA and 1 pA only. At 1 uA row 0's Cr starts far from its
+       reference level.
+     - minor
+     - The wake bench reads a uniform 1 uA image, and its row 0 against rows 1 to 14 is a row of
+       its own (``row0_offset_bright``). out at sleep entry is stated from the column bench.
+     - Open: ``row0_offset_bright`` reads BRIGHT_SS_HOT mV at ss_hot against 1 mV (BRIGHT_ALL), and stands
+       in ``signoff/pending``. The 1 nA and 1 pA rows stay met (ROW0_OFFSET mV at most).
+   * - MR5 (bias)
+     - The bias fault patched only the schematic, while the model bench would read the drawn bias.
+     - serious
+     - ``tests/faults/bias_resistor_length.patch`` halves Rset in ``cells/bias.sp`` and
+       ``layout/bias.py`` alike, with ``make gds`` as its build step, and the column (whose
+       extraction holds the drawn bias) is among the model bench's cells.
+     - fault caught by ``model_active_current`` at tt (FAULT_ACTIVE).
+   * - MR9
+     - A row slice holds 14 devices and its switching wiring, and the sel route to row 15 was
+       estimated at 60 to 70 fF against the flow's 20 fF output load.
+     - minor
+     - The row slices abut their pixels, so each sel input is a short met2 line from the column's
+       left edge. The loads come from the drawing.
+     - extraction of the column: 8.2 fF of wiring on each sel input, 5.5 fF on sel_h and 59 fF on
+       the rdr strobe line, under the flow's 20 fF for the sequencer's outputs. The sequencer's
+       own routes to the column belong to the hard macro.

@@ -11,19 +11,21 @@ sequencer uses sky130_fd_sc_hd cells at 1.8 V.
 ```
  vrst  vrdrh/vrdrl                    vdd 5 V                                   vddl 1.8 V
    |     |                              |                                           |
- +-v-----v---+ col +---------+ ota_in +-+----------+ drive +-------+ hold +------+  |
- | pixel x16 |---->| sampler |------->| ota (buf)  |------>| clamp |----->| ota  |--> out (read against vrdrl)
- +-----^-----+  |  | Cs  Cr  |        +------^-----+       +---^---+      +------+  |
-       |        |  +----^----+               |                 |        out driver |
+ +-v-----v---+ col +---------+ ota_in +-+----------+ drive +-------+ hold +--------+  |
+ | pixel x16 |---->| sampler |------->| ota (buf)  |------>| clamp |----->| driver |--> out (read against vrdrl)
+ +-----^-----+  |  | Cs  Cr  |        +------^-----+       +---^---+      +--------+  |
+       |        |  +----^----+               |                 |      class-AB out   |
  rdr nand x16   column_sink   s1 s2 rs rr rz |             cl  |            +------+----+
  sel shifters x16 <---- switch shifters x8 <-+-----------------+------------| sequencer |<- clk, rst_n, wake_req
        bias (beta multiplier, start-up, en) feeds sink, ota and driver      +-----------+-> valid, busy
 ```
 
-The core is drawn: one pixel, the sampler, the OTA, the clamp and the class-AB out driver, each
-drawn by its own file in `layout/` and placed and wired by `layout/core.py` (`doc/core.png`). The
-column simulates the core and the other fifteen pixels from their extraction, and the sink, bias,
-level shifters and RDR drivers as schematics.
+The whole column is drawn: sixteen pixels at a 15 um pitch, each with its row slice (one sel level
+shifter and one RDR driver) abutting it, the readout core (row 0's pixel, the sampler, the OTA, the
+clamp and the class-AB out driver), the eight switch shifters, the bias and the column sink. Each
+cell is drawn by its own file in `layout/`, and `layout/column.py` places and wires them into one
+cell of 108.5 x 460.7 um (`doc/column.png`). Every transistor bench that holds the column simulates
+its flat extraction, with only the sequencer co-simulated as RTL.
 
 ## Results
 
