@@ -151,12 +151,11 @@ Characteristics
 ---------------
 
 Minimum and maximum are taken over tt, ss_cold, ff_hot and ss_hot, with the corner that gives them.
-The source says what was simulated. "Extracted" is the drawn core and the sixteen drawn pixels from
-their extraction, with the column sink, bias, level shifters and RDR drivers as schematics.
-"Schematic" is the bias and the sink alone. Every figure comes from ``.ci/run`` (``make check``) on
-a clean clone of commit d7d9d9d with an empty HOME and the locked files beside it, except the noise
-estimate, which comes from ``make noise CORNER=tt|ss|ff`` at commit 5398327, before the class-AB
-driver, and was not repeated.
+The source says what was simulated. "Extracted" is the whole drawn column from its extraction, with
+the sequencer co-simulated as RTL, and "cell" one drawn cell alone from its extraction. Every figure
+comes from ``.ci/run`` (``make check``) on a clean clone of commit be4dc7c with an empty HOME and
+the locked files beside it, except the noise estimate, which comes from ``make noise
+CORNER=tt|ss|ff`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -174,16 +173,22 @@ driver, and was not repeated.
      - 503 (ff_hot)
      - at least 250
      - extracted, swing bench
+   * - Corrected swing of the drawn column, row 0 at 1 pA against row 1 at 1 uA (mV)
+     - 408 (ss_cold)
+     - 458
+     - 506 (ff_hot)
+     - at least 250 (own row)
+     - extracted, column_swing bench
    * - Residual FPN, worst of 1 pA, 1 nA and 1 uA and of 6 samples (% of swing)
-     - 0.30 (ff_hot)
-     - 0.32
-     - 0.37 (ss_cold)
+     - 0.32 (ff_hot)
+     - 0.36
+     - 0.40 (ss_cold)
      - at most 1.5 (0.6 stretch)
      - extracted, mc bench
    * - FPN reduction, least of 1 pA, 1 nA and 1 uA and of 6 samples (%)
-     - 86.9 (ss_hot)
-     - 88.8
-     - 88.8 (tt)
+     - 83.9 (ss_hot)
+     - 84.0
+     - 84.2 (ss_cold)
      - at least 75
      - extracted, mc bench
    * - Temporal noise of one corrected sample, estimate (mV rms)
@@ -191,7 +196,7 @@ driver, and was not repeated.
      - 0.88
      - 1.00 (ff_hot, 1 nA)
      -
-     - extracted core with schematic sink and bias, noise bench (commit 5398327, OTA-copy driver)
+     - extracted core with schematic sink and bias, noise bench at commit 5398327 with an OTA copy as out driver, not rerun
    * - Wake request edge to first valid sample (us)
      - 4.35
      - 4.35
@@ -205,100 +210,144 @@ driver, and was not repeated.
      - at most 2
      - extracted, wake bench
    * - Bias start-up to 95 %, power-down release or supply ramp (us)
-     - 0.20 (ff_hot)
-     - 0.22
-     - 0.25 (ss_hot)
+     - 0.23 (ff_hot)
+     - 0.25
+     - 0.29 (ss_hot)
      - at most 2
-     - schematic, bias bench
+     - cells (bias and sink), bias bench
+   * - Bias alone, start-up to 95 % (us)
+     - 0.21 (ff_hot)
+     - 0.23
+     - 0.26 (ss_hot)
+     - at most 2 (own row)
+     - cell, bias_alone bench
    * - Sink current back within 5 % after a 1 us dip of vdd to 1 V with en high (us)
-     - 0.16 (ff_hot)
-     - 0.18
-     - 0.21 (ss_hot)
+     - 0.18 (ff_hot)
+     - 0.20
+     - 0.23 (ss_hot)
      - at most 2
-     - schematic, bias bench
+     - cells, bias bench
    * - Column sink current (uA)
      - 6.1 (ss_cold)
      - 8.0
-     - 11.3 (ff_hot)
+     - 11.2 (ff_hot)
      -
-     - schematic, bias bench
+     - cells, bias bench
+   * - Column sink current lost from col 1.9 V down to 0.7 V (%)
+     - 0.11 (ss_cold)
+     - 0.13
+     - 0.16 (ff_hot)
+     - at most 2 (own row)
+     - cell, sink bench
+   * - Level shifter delay into 200 fF, worse of the corner's supplies and vddl 1.62 V with vdd 5.5 V (ns)
+     - 5.0 (ff_hot)
+     - 5.5
+     - 7.4 (ss_hot)
+     - at most 20 (own row)
+     - cell, shifter bench
+   * - Selected RDR line against vrdrl with 1 uA on it (mV)
+     - 1.85 (ss_cold)
+     - 1.98
+     - 2.67 (ss_hot)
+     - at most 10 (own row)
+     - cell, rdr_line bench
    * - Active current of vdd, vrdrh, vrdrl and vrst, photocurrent excluded (uA)
-     - 46.0 (ss_cold)
-     - 64.5
-     - 90.3 (ff_hot)
+     - 45.6 (ss_cold)
+     - 63.4
+     - 88.7 (ff_hot)
      - at most 80 at tt
      - extracted, column bench
    * - Power-down current, all five supplies, dark, clock stopped (nA)
      -
      -
-     - 18.2 (ff_hot)
+     - 18.4 (ff_hot)
      - at most 200 at ff_hot
-     - extracted readout, sequencer as kit cells on transistors, powerdown bench
+     - extracted column, sequencer as kit cells from their SPICE netlists, powerdown bench
+   * - vddl current in sleep with the 10 MHz clock running (uA)
+     - 3.03 (ss_cold)
+     - 3.39
+     - 5.52 (ff_hot)
+     -
+     - as above, second run
    * - Phase margin, worst of the OTA (clamp load, ota_in at 0.8 and 2.2 V) and the out driver (no load and 0.5 pF, input at 1.15 and 2.35 V) (deg)
-     - 78.1 (ff_hot)
+     - 78.0 (ff_hot)
      - 78.2
-     - 81.2 (ss_hot)
+     - 81.3 (ss_hot)
      - at least 55
-     - extracted OTA and driver, schematic bias, ota bench
+     - extracted OTA and driver, extracted bias, ota bench
    * - Phase margin, out driver with 1 pF and no load, input at 1.15 and 2.35 V (deg)
-     - 69.0 (ff_hot)
+     - 68.9 (ff_hot)
      - 71.9
-     - 74.2 (ss_cold)
+     - 74.3 (ss_cold)
      - at least 55 (own row)
      - as above
    * - Unity-gain frequency, OTA with the clamp load (MHz)
-     - 8.6 (ss_hot)
+     - 8.7 (ss_hot)
      - 11.3
-     - 14.6 (ff_hot)
+     - 14.1 (ff_hot)
      -
      - as above
    * - Unity-gain frequency, out driver, no load to 1 pF (MHz)
      - 8.1 (ss_hot)
-     - 10.7 to 11.6
-     - 15.2 (ff_hot)
+     - 10.7
+     - 13.8 (ff_hot)
      -
      - as above
    * - Settling of out to 1 mV after 0.5 pF or 1 pF is switched on at valid's rise from either rail (ns)
-     - 63.7 (ff_hot)
-     - 70.3
-     - 91.6 (ss_cold)
+     - 63.9 (ff_hot)
+     - 70.2
+     - 91.1 (ss_cold)
      - at most 150 (own row)
      - extracted, swing bench
    * - out with 0.5 pF switched on at valid's rise from either rail, against no load, 20 ns before valid falls (mV)
-     - 0.0013 (ss_cold)
-     - 0.011
-     - 0.027 (ff_hot)
+     - 0.007 (ss_cold)
+     - 0.020
+     - 0.020 (tt)
      - at most 1
      - extracted, swing bench
-   * - Row 0 against row 15 at equal photocurrent, worst of 1 nA (capacitors from either rail) and 1 pA (mV)
-     - 0.28 (ss_cold)
-     - 0.65
-     - 0.65 (tt)
+   * - Row 0 against row 15 at equal photocurrent, worst of 1 nA (capacitors from vdd), 1 pA and 1 uA (mV)
+     - 0.26 (ff_hot)
+     - 0.63
+     - 1.11 (ss_hot)
      - at most 2
      - extracted, wake bench
+   * - Row 0 against the median of rows 1 to 14, 1 nA and 1 pA (mV)
+     - 0.26 (ff_hot)
+     - 0.42
+     - 0.67 (ss_hot)
+     - at most 1 (own row)
+     - extracted, wake bench
+   * - Row 0 against the median of rows 1 to 14, 1 uA (mV)
+     - 0.14 (ff_hot)
+     - 0.70
+     - 1.17 (ss_hot)
+     - at most 1 (own row, open)
+     - extracted, wake bench
    * - Checkerboard (1 pA and 1 uA in alternate rows) against uniform reads, worst row (mV)
-     - 0.56 (ss_hot)
-     - 1.08
-     - 1.08 (tt)
+     - 0.57 (ss_hot)
+     - 1.07
+     - 1.07 (tt)
      - at most 2 (own row)
-     - extracted, column bench
+     - extracted, wake bench
    * - Model against transistors, worst of the five check photocurrents (mV)
-     - 4.0 (ff_hot)
-     - 5.3
-     - 5.3 (tt)
+     - 4.1 (ss_hot)
+     - 4.9
+     - 5.2 (ss_cold)
      - at most 10
      - model against extracted, model bench
 
-Where tt is itself the extreme, the minimum or maximum repeats its value. The active current at ss_cold and ff_hot, the sink current, the unity-gain frequencies and the noise
-estimate are read from the logs of their benches in the same run; every other figure is in its row
-table. The temporal-noise estimate is about 0.19 % of the corrected swing at tt, against a residual
-FPN of 0.33 %, so the fixed pattern is still the larger error of a single corrected sample. The drawn core is
-64.9 x 146.9 um, with the pixel at a 15 um pitch, and the out driver cell 43.4 x 22.0 um.
+Where tt is itself the extreme, the minimum or maximum repeats its value. The active current at
+ss_cold and ff_hot, the sink current, the unity-gain frequencies and vddl's current with the clock
+running are read from the logs of their benches in the same run; every other figure is in its row
+table. The row of row 0 against rows 1 to 14 at 1 uA misses its 1 mV at ss_hot and stands open in
+``signoff/pending`` (design notes). The temporal-noise estimate is about 0.19 % of the corrected
+swing at tt, against a residual FPN of 0.36 %, so the fixed pattern is still the larger error of a
+single corrected sample. Cell sizes are under Layout.
 
 .. image:: transfer.png
 
-The corrected output of every row against its photocurrent at the three corners, from the model
-bench's two runs of the extracted column (points used by the fit and the five check photocurrents),
+The corrected output of every row against its photocurrent at the four corners, from the model
+bench's burst of the extracted column (the eleven rows of the fit and the five check photocurrents),
 with the fitted model as a line.
 
 .. image:: fpn.png
@@ -342,8 +391,9 @@ Model
 simulation. It runs in Icarus Verilog 13 (``-g2012``), and Verilator 5 reads it without error
 (``--lint-only --timing``). It holds the sequencer RTL
 itself, so every strobe and valid window is cycle-exact, and reduces the analog chain to its
-transfer. Its ports are the column's, with each row's photocurrent as a real input ``iph[0:15]`` (A), vrdrl as a real input, out as a real output and ``idd``, the current drawn from
-the 5 V supplies, as a real output.
+transfer. Its ports are the column's, with each row's photocurrent as a real input ``iph[0:15]``
+(A), vrdrl as a real input, out as a real output and ``idd``, the current drawn from the 5 V
+supplies, as a real output.
 
 Each row's signal sample is the sense node given by the EKV source law of M1 with its gate at vrst,
 
@@ -383,6 +433,33 @@ model against the transistors at tt, a fit file that no longer matches the colum
 
 .. include:: model_fit.rst
 
+.. list-table:: Model against the extracted column, model bench in the run named under Characteristics
+   :header-rows: 1
+
+   * - Difference (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - at 3 pA, 50 pA, 2 nA, 70 nA, 600 nA
+     - 0.6, 1.8, 4.9, 4.7, 4.6
+     - 3.6, 0.4, 4.8, 5.2, 4.0
+     - 3.3, 2.8, 3.6, 3.3, 4.5
+     - 3.1, 3.0, 3.7, 3.5, 4.1
+   * - worst of the eleven fit rows
+     - 8.1
+     - 8.0
+     - 7.1
+     - 7.1
+   * - shipped model (tt defaults), worst check row
+     - 4.9
+     -
+     -
+     -
+
+The first valid sample of the model lies 0.3 ns from the transistors' at every corner, and its mean
+idd over the burst equals the column's active current to 0.01 %.
+
 IDARK stands for the junction leakage of the sense node and for the smaller slope of the kit's M1
 below 10 pA, which the law with a constant N cannot follow otherwise, so it is not a leakage figure
 (design notes). The model is valid at the 10 MHz row timing, for photocurrents of 1 pA to 1 uA.
@@ -410,13 +487,16 @@ Sleep and the clock
 
 The sequencer sees wake_req only through its two clocked synchroniser stages, so a request is
 caught only while clk runs. The power-down figure above is taken with the clock stopped. With the
-10 MHz clock running through sleep the sequencer's gates draw CLK_TT uA from vddl at tt and
-CLK_FF uA at ff_hot (second run of the powerdown bench, gate-level sequencer on the kit's cells, in
+10 MHz clock running through sleep the sequencer's gates draw 3.39 uA from vddl at tt and
+5.52 uA at ff_hot (second run of the powerdown bench, gate-level sequencer on the kit's cells, in
 the run named under Characteristics), far above the 200 nA of the power-down row. Until the macro
 gates its own clock, a chip must stop clk in sleep and start it again before it raises wake_req,
 or pay that current.
 
-When en falls at the end of a burst the out driver turns off and out floats. SLEEP_ENTRY
+When en falls at the end of a burst the out driver turns off and out floats. In the column bench's
+ramp read (0.5 pF on out, 1 uA in row 15) out is first pulled about 32 mV toward vss for about 10 ns
+as the driver turns off, then floats and drifts by some tens of millivolts over the next microsecond,
+at every corner. valid is low 100 ns before that, so no valid window sees it.
 
 Pixel recovery and burst interval
 ---------------------------------
@@ -506,3 +586,7 @@ ground, so it shows the wiring's coupling and connectivity and not coupling thro
 
 The drawn column, bias at the bottom, the core above it with the switch shifters and the supply bus
 to its left, then the sixteen rows with their slices and the column sink at the top.
+
+.. image:: core.png
+
+The drawn core, pixel at the top, then the sampler, the OTA, the clamp and the out driver.

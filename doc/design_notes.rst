@@ -3,6 +3,7 @@ Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench
 and corner of the run that showed them, on the schematic unless the entry names the drawn core.
+The drawn configuration that older entries call ``signoff/core.toml`` is ``signoff/drawn.toml`` now.
 
 Swing bench at ss_cold read 173 mV
 ----------------------------------
@@ -411,3 +412,22 @@ No change has been tried yet. The row ``row0_offset_bright`` stands in ``signoff
 figure. The levers are a settling period that ends like a row's readout (Cr and the OTA left at a
 reference level through rr, and cl opened from a readout), and moving rz one cycle off rr's opening
 edge, which would take the 150 mV step off every row's Cr.
+
+Two mismatch samples at ss_cold started from a transient
+--------------------------------------------------------
+
+The first clean-clone ``.ci/run`` of commit 7c0c25d, with the column extracted whole, failed
+``fpn_residual_1p`` (3.50 % and 3.30 %) and ``fpn_reduction_1p`` (53 % and 31 %) in mismatch samples
+1 and 3 at ss_cold, and ``powerdown_start`` (0.61 mV) at ss_cold. Both mismatch samples printed a
+start drift of 0.99 mV, and every log showed gmin and source stepping failing before a transient
+start. In sleep the clamp node, the OTA output, out and the column line have nothing but leakage to
+set them, and with gmin at 1 fS the Newton iteration found no solution. The deck of sample 1 with
+those four nodes given a starting level by ``.ic`` converged by gmin stepping, and so did sample 3
+and the powerdown deck. A ``.nodeset`` of the same nodes, which lets them go before the solution,
+still failed in sample 3.
+
+Starting the column line at 0 V gave a run at ff_hot that moved row 0's sense node by 0.07 mV
+before the wake request (``column_start`` and ``wake_start``, at 0.1 mV), because the released line
+leaks upward there. Only the clamp node, the OTA output and out get an ``.ic`` now. That set
+converged in all three failing decks at ss_cold and left the drift at ff_hot at 4e-9 V (single runs of
+the decks of that run with their control section cut to the quiet stretch).

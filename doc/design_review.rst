@@ -276,7 +276,7 @@ Review of the repairs as built
 
 The build of repairs was read again before the column was drawn whole. The five cases below were
 mended first, and the rest of the column was then drawn and every transistor row rerun on its
-extraction. The covering runs are ``.ci/run`` (``make check``) on a clean clone of commit RUNCOMMIT
+extraction. The covering runs are ``.ci/run`` (``make check``) on a clean clone of commit be4dc7c
 unless stated.
 
 .. list-table::
@@ -297,8 +297,9 @@ unless stated.
        (``make model_fit``) gathers them into the generated ``model/burstpixelcolumn_fit.svh``, the
        model's defaults are its tt values and ``python3 benches/model.py table`` writes the
        datasheet's table from it. The bench also runs the shipped model, not refitted.
-     - rows ``model_shipped`` and ``model_shipped_current`` at tt: SHIPPED_ERR mV against 10 mV
-       and SHIPPED_CUR % against 1 %. With the old defaults the same bench read 5.06 mV and
+     - rows ``model_shipped`` and ``model_shipped_current`` at tt: 4.89 mV against 10 mV
+       and 0.16 % against 1 % (the fit file of that commit came from a run before the benches' last change of starting levels;
+       regenerated from this run, ``signoff sim`` of the model bench at tt reads 0.00 %). With the old defaults the same bench read 5.06 mV and
        8.8 % (``signoff sim`` at tt before commit 7c0c25d), so a stale file fails.
    * - RB2
      - No bench showed that its transient started from the DC solution; a failed operating point
@@ -308,9 +309,8 @@ unless stated.
        stimulus, with a row of our own at every corner (column, wake, mc, swing, model, powerdown,
        bias and, in the drawn configuration, column_swing, bias_alone, shifter, rdr_line). The
        cosim_walk bench already checks every output low from its first sample. The column benches
-       now also start the column line, the clamp node, the OTA output and out at 0 V (design
-       notes).
-     - worst START_WORST mV against 0.1 mV. A forced transient start read 3.44 mV
+       now also start the clamp node, the OTA output and out at 0 V (design notes).
+     - worst 0.0014 mV against 0.1 mV. A forced transient start read 3.44 mV
        (``tests/cases/column_transient_start.patch``, design notes). The rows caught two real
        failures while this build was made: the model bench at ss_cold and, in the first clean-clone
        run of commit 7c0c25d, two mismatch samples at ss_cold (0.99 mV, residual FPN 3.5 %) and the
@@ -323,32 +323,34 @@ unless stated.
        its ramp read and the dark row. The wake bench reads 1 nA from vdd and 1 pA, 1 uA and the
        checkerboard from 0 V, so no burst is run twice. The model bench fits and checks on one
        burst. Samples and corners are unchanged.
-     - TRANSIENTS full-burst transients (25 us or more), RUN_TIME and CPU_MIN CPU minutes on
+     - 103 full-burst transients (25 us or more), 19 min 30 s and 137 CPU minutes on
        8 cores (``doc/budget.rst``).
    * - RB4
      - The datasheet did not state the clock rule in sleep, its plots, the noise estimate and the
        crossings predated the driver, power-down was given twice with two values, and the
        README's diagram called the out driver an OTA.
      - minor
-     - Datasheet and README regenerated from the run named there, the clock rule and vddl's
-       current with the clock running stated, power-down given once, the diagram mended.
-     - README, datasheet. Plots and ``make noise`` from the same run; ``make crossings`` as in
-       ``doc/budget.rst``.
+     - Datasheet, README and budget from the run named above, plots redrawn from its folders, the
+       clock rule and vddl's current with the clock running stated, power-down given once (18.4 nA),
+       the diagram mended.
+     - ``make crossings`` rerun (``doc/budget.rst``): ss_cold_5v5 fails to settle a 0.5 pF load
+       from vdd and is listed. ``make noise`` now stops on the out driver's enable device, so the
+       noise estimate stays the older one and is listed. Both are open in ``signoff/pending``.
    * - RB5
      - row0_offset was read at 1 nA and 1 pA only. At 1 uA row 0's Cr starts far from its
        reference level.
      - minor
      - The wake bench reads a uniform 1 uA image, and its row 0 against rows 1 to 14 is a row of
        its own (``row0_offset_bright``). out at sleep entry is stated from the column bench.
-     - Open: ``row0_offset_bright`` reads BRIGHT_SS_HOT mV at ss_hot against 1 mV (BRIGHT_ALL), and stands
-       in ``signoff/pending``. The 1 nA and 1 pA rows stay met (ROW0_OFFSET mV at most).
+     - Open: ``row0_offset_bright`` reads 1.17 mV at ss_hot against 1 mV (0.70 at tt, 0.66 at ss_cold, 0.14 at ff_hot), and stands
+       in ``signoff/pending``. The 1 nA and 1 pA rows stay met (0.67 mV at most).
    * - MR5 (bias)
      - The bias fault patched only the schematic, while the model bench would read the drawn bias.
      - serious
      - ``tests/faults/bias_resistor_length.patch`` halves Rset in ``cells/bias.sp`` and
        ``layout/bias.py`` alike, with ``make gds`` as its build step, and the column (whose
        extraction holds the drawn bias) is among the model bench's cells.
-     - fault caught by ``model_active_current`` at tt (FAULT_ACTIVE).
+     - fault caught by ``model_active_current`` at tt (model.active_ua 119.0 uA against 80 uA).
    * - MR9
      - A row slice holds 14 devices and its switching wiring, and the sel route to row 15 was
        estimated at 60 to 70 fF against the flow's 20 fF output load.

@@ -32,58 +32,77 @@ its flat extraction, with only the sequencer co-simulated as RTL.
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 | --- | --- | --- | --- | --- | --- |
 | Rows read in photocurrent order, wake to sleep | at least 16 | 16 | 16 | 16 | 16 |
-| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.322 | 0.367 | 0.304 | 0.332 |
-| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.314 | 0.355 | 0.294 | 0.309 |
-| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.310 | 0.354 | 0.277 | 0.301 |
-| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.322 | 0.367 | 0.304 | 0.332 |
-| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 88.8 | 88.5 | 88.3 | 86.9 |
-| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 89.0 | 88.9 | 88.6 | 87.9 |
-| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 89.1 | 88.9 | 89.3 | 88.3 |
-| Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 455 | 407 | 503 | 486 |
+| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.357 | 0.395 | 0.317 | 0.326 |
+| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.357 | 0.395 | 0.317 | 0.317 |
+| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.333 | 0.372 | 0.299 | 0.298 |
+| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.357 | 0.395 | 0.317 | 0.326 |
+| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 84.0 | 84.2 | 84.3 | 83.9 |
+| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 84.0 | 84.2 | 84.3 | 84.1 |
+| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 85.0 | 85.1 | 85.2 | 85.1 |
+| Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 455 | 407 | 503 | 487 |
 | Wake edge to first valid sample (us) | at most 5 | 4.35 | 4.35 | 4.35 | 4.35 |
 | Further valid samples, interval (us) | at most 2 | 1.80 | 1.80 | 1.80 | 1.80 |
-| Bias start-up to 95 % (us) | at most 2 | 0.218 | 0.234 | 0.202 | 0.253 |
-| Power-down current, all supplies (nA) | at most 200 |  |  | 18.2 |  |
-| Active current, photocurrent excluded (uA) | at most 80 | 64.5 |  |  |  |
-| OTA and out driver phase margin, worst case (deg) | at least 55 | 78.2 | 79.6 | 78.1 | 81.2 |
-| Model against transistors, worst of five check photocurrents (mV) | at most 10 | 5.31 | 4.88 | 4.05 | 4.15 |
-| Row 0 against row 15 (mV) | at most 2 | 0.65 | 0.28 | 0.51 | 0.63 |
-| Row 0 against the median of rows 1 to 14 (mV) | at most 1 | 0.58 | 0.28 | 0.52 | 0.64 |
-| out settled to 1 mV after 1 pF is switched on from either rail (ns) | at most 150 | 70.3 | 91.6 | 63.7 | 84.8 |
-| Out driver phase margin, 1 pF and no load (deg) | at least 55 | 71.9 | 74.2 | 69.0 | 72.4 |
-| Checkerboard against uniform reads, worst row (mV) | at most 2 | 1.08 | 0.62 | 0.76 | 0.56 |
-| Model idd against the column active current (%) | at most 1 | 0.00 | 0.05 | 0.03 | 0.01 |
+| Bias start-up to 95 % (us) | at most 2 | 0.254 | 0.266 | 0.234 | 0.291 |
+| Power-down current, all supplies, clock stopped (nA) | at most 200 |  |  | 18.4 |  |
+| Active current, photocurrent excluded (uA) | at most 80 | 63.4 |  |  |  |
+| OTA and out driver phase margin, worst case (deg) | at least 55 | 78.2 | 79.8 | 78.0 | 81.3 |
+| Model against transistors, worst of five check photocurrents (mV) | at most 10 | 4.89 | 5.18 | 4.50 | 4.14 |
+| Shipped model against transistors, same photocurrents (mV) | at most 10 | 4.89 |  |  |  |
+| Shipped model's idd against the column's active current (%) | at most 1 | 0.16 |  |  |  |
+| Model idd against the column active current (%) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Row 0 against row 15, 1 nA, 1 pA and 1 uA (mV) | at most 2 | 0.63 | 0.60 | 0.26 | 1.11 |
+| Row 0 against the median of rows 1 to 14, 1 nA and 1 pA (mV) | at most 1 | 0.42 | 0.35 | 0.26 | 0.67 |
+| Row 0 against the median of rows 1 to 14, 1 uA (mV, open) | at most 1 | 0.70 | 0.66 | 0.14 | 1.17 |
+| out settled to 1 mV after 1 pF is switched on from either rail (ns) | at most 150 | 70.2 | 91.1 | 63.9 | 84.4 |
+| Out driver phase margin, 1 pF and no load (deg) | at least 55 | 71.9 | 74.3 | 68.9 | 72.5 |
+| Checkerboard against uniform reads, worst row (mV) | at most 2 | 1.07 | 0.63 | 0.77 | 0.57 |
+| Sense node movement before the wake request, worst transient bench (mV) | at most 0.1 | 0.0010 | 0.0000 | 0.0004 | 0.0014 |
+| Drawn column alone: swing of row 0 (1 pA) against row 1 (1 uA) (mV) | at least 250 | 458 | 408 | 506 | 488 |
+| Column sink: current lost from col 1.9 V to 0.7 V (%) | at most 2 | 0.13 | 0.11 | 0.16 | 0.13 |
+| Bias alone: start-up to 95 % (us) | at most 2 | 0.230 | 0.244 | 0.210 | 0.262 |
+| Level shifter delay into 200 fF, worst with vddl 1.62 V and vdd 5.5 V (ns) | at most 20 | 5.46 | 6.18 | 5.04 | 7.40 |
+| RDR line against vrdrl with 1 uA (mV) | at most 10 | 1.98 | 1.85 | 2.45 | 2.67 |
 | Sequencer bench failures, unknown outputs after reset | at most 0 each | 0, 0 | | | |
 | Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, at least 0, at most 0 | 77.7, 0.158, 0 | | | |
 
-Source: the drawn core and the sixteen pixels from their extraction, with the column sink, bias,
-level shifters and RDR drivers as schematics (signoff's own tables call such a mixed netlist
-"schematic"). The bias start-up is the one figure from schematics alone, because its bench holds
-only the bias and the sink. The model row compares the model in Icarus with that column at each
-corner. The sequencer rows come from the RTL in Icarus and from the block routed by the stock
-OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate. Run: `.ci/run`
-(`make check`) on a clean clone of commit d7d9d9d with an empty HOME and the locked files beside
-it, 8 cores, 22 min 6 s and 150 CPU minutes, verdict SIGNOFF PASS for
-`signoff/burstpixelcolumn.toml` (with its three planted faults caught) and for the drawn core
-(`signoff/core.toml`: DRC in both decks, LVS and extraction of all six drawn cells, its own swing row
-of 407 to 503 mV and the planted layout fault). The run before it, at commit 081d406, failed one
-mismatch sample at ss_cold (3.25 % residual FPN at 1 pA), whose operating point had not converged;
-the mc bench now starts the sample capacitors empty (design notes). The corners are tt, ss_cold,
-ff_hot and ss_hot. `signoff/pending` holds no row of the specification, only the review cases left
-for later builds. Rows of our own from the design reviews (co-simulated output walk, one burst per
-request, row 0 against row 15 and against rows 1 to 14, dark row, valid-window droop, out with a
-switched sampling load, settling of out, the driver's phase margin with 1 pF, the checkerboard read,
-sink step, slow supply ramp, supply dip, the model's active current and its idd against the column)
-are met in the same run and listed in `doc/design_review.rst` and `signoff/burstpixelcolumn.toml`.
+Source: the whole column from its flat extraction, with the sequencer co-simulated as RTL. In
+`values.csv` of a models configuration signoff marks such rows "configured" (every listed cell from
+its layout), and its table reports them as met or missed without "on the schematic". The power-down
+rows are the exception: their bench simulates the synthesised sequencer on the kit's cells from
+their SPICE netlists, which have no layout here, so signoff calls that netlist "schematic". The
+last five rows hold one drawn cell each, in `signoff/drawn.toml`, which also holds every drawn cell
+to DRC in both decks, LVS and extraction. The model rows compare the model in Icarus with the
+transistor column at each corner, the refitted copy at every corner and the shipped one at tt. The
+sequencer rows come from the RTL in Icarus and from the block routed by the stock OpenROAD flow,
+timed at its slow and fast Liberty corners with a 5 % derate.
+
+Run: `.ci/run` (`make check`) on a clean clone of commit be4dc7c with an empty HOME and the locked
+files beside it, 8 cores, 19 min 30 s and 137 CPU minutes, with 103 full-burst transients (budget in
+`doc/budget.rst`). Its verdicts are SIGNOFF OPEN for `signoff/burstpixelcolumn.toml`, with its
+three planted faults caught and one row open, and SIGNOFF PASS for `signoff/drawn.toml`, with its
+planted layout fault caught. The open row is row 0 against rows 1 to 14 with every pixel at 1 uA,
+which reads 1.17 mV at ss_hot against the 1 mV of the same row at 1 nA and 1 pA. It stands in
+`signoff/pending` with the review's other cases that belong to the hard macro's build, the noise
+estimate, a crossing at which the out driver does not settle its load, and the two pieces of later
+work that the specification names. Every row of the specification is met.
+
+Rows of our own from the design reviews are in `doc/design_review.rst` and the two configurations:
+the co-simulated output walk, one burst per request, row 0 against row 15 and against rows 1 to 14,
+the dark row, valid-window droop, out with a switched sampling load and its settling, the driver's
+phase margin with 1 pF, the checkerboard read, sink step, slow supply ramp, supply dip, the model's
+active current, its idd against the column and the shipped model, and in every transient bench the
+movement of its slowest nodes before the first stimulus, which shows that the run started from the
+DC solution.
 
 `doc/datasheet.rst` gives pins, timing, operating conditions and every characteristic with its
-minimum, typical and maximum, the model's equations and fitted parameters, and a temporal-noise
-estimate from `.noise` (about 0.88 mV rms for one corrected sample at tt, an estimate, from
-`make noise` at commit 5398327). Its plots
-are drawn by `doc/plots.py` from the folders of the run at commit 0c02f41, before the class-AB driver, and were not redrawn: the corrected output against
-photocurrent at the three corners with the model over it (`doc/transfer.png`), FPN before and after
-correction per pixel (`doc/fpn.png`) and one burst from the wake edge (`doc/burst.png`).
-`doc/core.png` is the drawn core, rendered from the GDS by `layout/render.py`.
+minimum, typical and maximum, the model's equations and fitted parameters, the cell sizes, and a
+temporal-noise estimate from `.noise` (about 0.88 mV rms for one corrected sample at tt, an
+estimate, from `make noise` at commit 5398327, before the class-AB driver; the bench stops on the
+driver's enable device now and was not rerun, see `signoff/pending`). Its plots are drawn by `doc/plots.py` from the folders of the
+run above: the corrected output against photocurrent at the four corners with the model over it
+(`doc/transfer.png`), FPN before and after correction per pixel (`doc/fpn.png`) and one burst from
+the wake edge (`doc/burst.png`). `doc/column.png` is the drawn column, rendered from the GDS by
+`layout/render.py`.
 
 ## Running it
 
@@ -94,20 +113,23 @@ On a machine with the tools listed below and `PDK_ROOT` pointing at a folder tha
 
 Other targets: `make mc SEED=7` (the fixed-seed mismatch set at tt, FPN before and after
 correction at 1 pA, 1 nA and 1 uA), `make wake CORNER=ss` (wake edge to the first valid sample),
-`make gds` (draws every cell into build/gds), `make layout` (draws the core into build/gds, runs DRC, LVS, extraction and the core's own row by
-`signoff run signoff/core.toml`, then reruns the swing, OTA, wake and column benches on the
-extraction), `make crossings` (the short benches at the crossings of the supply, temperature and
+`make gds` (draws every cell into build/gds), `make layout` (draws every cell, runs DRC, LVS,
+extraction and the drawn cells' own rows by `signoff run signoff/drawn.toml`, then reruns the swing,
+OTA, wake and column benches on the extraction), `make crossings` (the short benches at the crossings of the supply, temperature and
 passive ranges, outside CI), `make model` (fits the real-number model to the extracted column at
 one corner, runs it in Icarus and prints its parameters and its errors at 3 pA, 50 pA, 2 nA, 70 nA
-and 600 nA), `make logic` (the sequencer's self-checking bench and reset test in Icarus),
+and 600 nA, as fitted and as shipped), `make model_fit RUN=build/signoff/burstpixelcolumn
+SOURCE="..."` (writes `model/burstpixelcolumn_fit.svh` and the datasheet's model table from the
+model folders of a whole run), `make logic` (the sequencer's self-checking bench and reset test in Icarus),
 `make flow` (the sequencer through the stock OpenROAD flow into build/flow), `make noise` (the
 temporal-noise estimate, outside CI), and `make swing`, `make bias`, `make ota`, `make powerdown`
 and `make cosim_walk`. Targets that simulate transistors take `CORNER=` tt (the default), ss
 (ss_cold) or ff (ff_hot).
 
 A chip-level simulation uses `model/burstpixelcolumn.sv` with `rtl/sequencer.sv`, for example
-`iverilog -g2012 model/burstpixelcolumn.sv rtl/sequencer.sv top.sv`. Its parameters default to the
-tt fit; the datasheet lists them at every corner.
+`iverilog -g2012 -I model model/burstpixelcolumn.sv rtl/sequencer.sv top.sv`. Its parameters default
+to the tt fit in the generated `model/burstpixelcolumn_fit.svh`, which holds the fit of every corner;
+the datasheet lists them.
 
 ## Tools
 
@@ -128,13 +150,13 @@ patched by the Makefile, because the shim as installed can drop the first rising
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | one SPICE subcircuit per block, core.sp above the drawn ones, and column.sp, the whole column for the testbenches |
-| layout/ | one klayout.db drawing file per drawn cell (pixel, sampler, ota, clamp, driver), the drawing helpers in `draw.py`, the core's assembly in `core.py`, and `render.py`, which draws `doc/core.png` from the GDS |
+| cells/ | one SPICE subcircuit per block, with row_slice.sp, core.sp and column.sp above the leaves |
+| layout/ | one klayout.db drawing file per cell (pixel, sampler, ota, clamp, driver, column_sink, bias, level_shifter, rdr_driver), the drawing helpers in `draw.py`, the assemblies in `row_slice.py`, `core.py` and `column.py`, and `render.py`, which draws `doc/column.png` from the GDS |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| model/ | the real-number SystemVerilog model of the macro |
+| model/ | the real-number SystemVerilog model of the column and its generated fit file |
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | benches/ | ngspice decks, the co-simulation fixture, `readout.py`, which measures the column and swing benches, `model.py`, the model bench, `noise.py`, which adds up the noise estimate, the sequencer's benches in `logic/`, and `crossings.toml`, the configuration of `make crossings` |
 | scripts/ | conversion of the synthesised sequencer to a transistor-level netlist |
-| signoff/ | the column's configuration with its locked limits, the drawn core's configuration (core.toml) and the list of open items |
-| tests/ | own tests, and the planted faults in tests/faults/ |
+| signoff/ | the column's configuration with its locked limits, the configuration of the drawn cells (drawn.toml) and the list of open items |
+| tests/ | own tests, the planted faults in tests/faults/ and the project's own test inputs in tests/cases/ |
 | doc/ | datasheet (pins, timing, characteristics), design review, budgets and design notes |
