@@ -404,14 +404,36 @@ scratch copy of the wake deck, ``signoff sim`` at ss_hot and tt, not kept) shows
   0.799 V raised by about 150 mV where rr opens on the same edge on which rz closes. The follower
   settles Cr with a time constant of about 47 ns there, so after the 300 ns of tracking row 0's Cr
   stands 0.42 mV above the others'. At tt the same difference is 0.02 mV.
-- The readout chain. Cs, Cr and col agree to 0.02 mV between rows 0 and 1 at tt, yet row 0 reads
-  0.70 mV off, so most of the tt part comes from the OTA and clamp, whose state before row 0 is the
-  settling period's and not a previous row's readout.
+- The readout chain. At tt Cs, Cr and col agree to 0.02 mV between rows 0 and 1 at their sample
+  instants, yet row 0 reads 0.70 mV off. Attempt 1 below rules out the clamp's history, and attempt
+  2 shows that Cr's starting level sets the offset at tt as well, so it acts there through a path
+  that the probe did not follow.
 
-No change has been tried yet. The row ``row0_offset_bright`` stands in ``signoff/pending`` with its
-figure. The levers are a settling period that ends like a row's readout (Cr and the OTA left at a
-reference level through rr, and cl opened from a readout), and moving rz one cycle off rr's opening
-edge, which would take the 150 mV step off every row's Cr.
+Three changes of the settling period were tried, each in a scratch copy of the project with the
+sequencer rebuilt and the wake bench's 1 uA read alone (``signoff sim`` at tt and ss_hot), none kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Row 0 against rows 1 to 14 at 1 uA, tt / ss_hot (mV)
+   * - none (this build)
+     - -0.70 / -1.17
+   * - 1: cl opened three cycles before row 0, so row 0's clamp closes from a readout as in later rows
+     - -0.70 / -1.18
+   * - 2: Cs emptied and shared with Cr a second time, so Cr enters row 0 at about 0.55 V
+     - +1.87 / +1.69
+   * - 3: three shares with Cs at 0 V, vrdrl and 0 V, so Cr enters row 0 at about 0.83 V (settling
+       period 25 cycles)
+     - +0.94 / +0.30
+
+So the offset follows the level that Cr carries into row 0, and a level near 0.9 V puts it under
+1 mV at both corners, while the clamp's history does not matter. Attempt 3 lengthens the settling
+period by five cycles, which moves the first valid sample from 4.35 to 4.85 us against the 5 us
+limit, and its 1 nA and 1 pA reads, the other corners, the sequencer benches and the flow were not
+run. The row ``row0_offset_bright`` stays in ``signoff/pending`` with its figure until a settling
+period that leaves Cr near 0.9 V within the present 20 cycles, or with the margin of the wake time
+kept, is built and run whole.
 
 Two mismatch samples at ss_cold started from a transient
 --------------------------------------------------------

@@ -343,7 +343,9 @@ unless stated.
      - The wake bench reads a uniform 1 uA image, and its row 0 against rows 1 to 14 is a row of
        its own (``row0_offset_bright``). out at sleep entry is stated from the column bench.
      - Open: ``row0_offset_bright`` reads 1.17 mV at ss_hot against 1 mV (0.70 at tt, 0.66 at ss_cold, 0.14 at ff_hot), and stands
-       in ``signoff/pending``. The 1 nA and 1 pA rows stay met (0.67 mV at most).
+       in ``signoff/pending``. The 1 nA and 1 pA rows stay met (0.67 mV at most). Three recorded
+       attempts on the settling period (design notes) show that the level Cr carries into row 0
+       sets it; the best gave 0.94 mV at tt and 0.30 mV at ss_hot and is not built whole yet.
    * - MR5 (bias)
      - The bias fault patched only the schematic, while the model bench would read the drawn bias.
      - serious
