@@ -57,7 +57,7 @@ Pins
 vrst and vrdrl are fixed levels that do not follow vdd. vrdrl = 2.2 V lies 0.45 V below the sense
 node at 1 uA at ss_cold (2.65 V), and the column line at the reference sample stays at 0.87 V or
 more there, 0.37 V above the level down to which the column sink holds its current (swing bench,
-extracted core, in the run named under Characteristics).
+extracted cells, in the run named under Characteristics).
 
 Operating conditions
 --------------------
@@ -365,6 +365,12 @@ row 0 to 1 uA in row 15.
 Temporal noise
 --------------
 
+The figures of this section come from ``make noise`` at commit 5398327, with an OTA copy as the out
+driver and the core alone extracted. The bench was run again on the drawn column and stopped: the
+class-AB driver's enable inverter holds its NMOS fully on with no current, whose thermal noise the
+kit gives as negative in ``.noise``, and no test current of the bench stands in for it yet. The item
+is open in ``signoff/pending``.
+
 A corrected sample carries about 0.88 mV rms of temporal noise at tt, 0.79 mV at ss_cold and
 1.00 mV at ff_hot, nearly the same from 1 pA to 1 uA. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the figure is an estimate from ``.noise`` runs of the extracted
@@ -504,7 +510,7 @@ Pixel recovery and burst interval
 Pulling RDR low discharges the sense node to vrdrl, and after the pulse M1 recharges it toward its
 logarithmic level with a current that falls as the node approaches it. A pixel at 1 pA is within
 10 mV of its level 1.6 ms after the pulse, within 5 mV after 2.3 ms and within 1 mV after 4.1 ms
-(pixel with 35 fF on pd at tt, by-hand ngspice transient of 20 ms). At 10 pA these times are ten
+(pixel with 35 fF on pd at tt, one ngspice transient of 20 ms outside the benches). At 10 pA these times are ten
 times shorter. Bursts should therefore be at least 5 ms apart where the scene holds pixels near
 1 pA, or the darkest rows read high.
 
@@ -513,7 +519,7 @@ Sense-node leakage
 
 M1's source is the only diffusion on the sense node, also in the drawn pixel, so its leakage stays
 below the 1 pA test point. In the column bench at ff_hot a dark row reads 31.6 mV above the same
-row at 1 pA (extracted, in the run named under Characteristics), and in a by-hand operating point of
+row at 1 pA (extracted, in the run named under Characteristics), and in an operating point, outside the benches, of
 one schematic pixel at ff, 85 C the sense node moves 39 mV between 0 and 1 pA, which corresponds to
 about 0.4 pA of leakage. ngspice's default gmin of 1 pS would add 3 pA at the
 sense node, so every simulation of this macro runs with gmin = 1 fS.
