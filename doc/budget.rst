@@ -225,8 +225,8 @@ stand for CPU minutes.
    * - faults (bias resistor: model bench at tt; OTA phase margin: OTA bench at 4 corners; sequencer count: logic bench)
      - 6
      - 1.6
-   * - drawn.toml (DRC, LVS and extraction of 12 cells, column_swing, swing and five cell benches at 4 corners, LVS fault)
-     - 28
+   * - drawn.toml (DRC, LVS and extraction of 12 cells, column_swing, swing and four cell benches at 4 corners, LVS fault)
+     - 24
      - 3.6
 
 Building the co-simulation library, synthesising the sequencer, drawing every cell and the own tests
