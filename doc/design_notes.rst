@@ -453,3 +453,21 @@ before the wake request (``column_start`` and ``wake_start``, at 0.1 mV), becaus
 leaks upward there. Only the clamp node, the OTA output and out get an ``.ic`` now. That set
 converged in all three failing decks at ss_cold and left the drift at ff_hot at 4e-9 V (single runs of
 the decks of that run with their control section cut to the quiet stretch).
+
+Start rows that signoff did not judge
+-------------------------------------
+
+In the first clean-clone ``.ci/run`` of commit 7c0c25d, ``bias_start`` was not measured: signoff read
+its tiny figure (4.5e-6 nA against 1 nA) as a likely unit slip and asked for ``as_printed``, as it had
+for ``wake_start`` in a single-bench run on the extraction. ``mc_start`` gave samples but no
+``corners`` list, so it was judged at tt alone and missed the two failing samples at ss_cold. Every
+start figure is now ``as_printed`` in its bench, and ``mc_start`` names the four corners.
+
+Crossing and noise runs on the drawn column
+-------------------------------------------
+
+``make crossings`` on the drawn column (at commit be4dc7c) found that at ss, -20 C, vdd 5.5 V and vddl
+1.62 V the class-AB driver leaves out 134 mV off 280 ns after a 0.5 pF load precharged to vdd is
+switched on, so the swing bench gives no figure there. ``make noise`` stopped on the driver's enable
+NMOS, fully on with no current, whose thermal noise the kit gives as negative in ``.noise``. Neither
+is mended yet. Both stand in ``signoff/pending``.
