@@ -23,7 +23,7 @@ TIE_CELL := sky130_fd_sc_hd__conb_1
 
 SYNTH_SCRIPT := \
 	read_liberty -lib $(LIBERTY); \
-	read_slang $(SEQUENCER_RTL) --top sequencer; \
+	read_slang -D SYNTHESIS $(SEQUENCER_RTL) --top sequencer; \
 	synth -top sequencer -flatten; \
 	dfflibmap -liberty $(LIBERTY) $(DONT_USE_FLAGS); \
 	abc -liberty $(LIBERTY) $(DONT_USE_FLAGS); \
@@ -34,13 +34,15 @@ SYNTH_SCRIPT := \
 	tee -o $(BUILD)/sequencer_gates.stat stat -liberty $(LIBERTY); \
 	write_json $(BUILD)/sequencer_gates.json
 
-.PHONY: all cosim gates gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk model model_fit logic flow noise
+.PHONY: all cosim gates routed gds layout crossings clean test check column mc wake swing bias ota powerdown cosim_walk model model_fit logic flow noise macro macro_burst chip_top
 
-all: cosim gates gds
+all: cosim gates routed gds views
 
 cosim: $(BUILD)/sequencer_cosim.so
 
 gates: $(BUILD)/sequencer_gates.sp
+
+routed: $(BUILD)/sequencer_routed.sp
 
 # Co-simulation library
 # ngspice's Verilator shim frees the VerilatedContext as soon as its setup
@@ -88,15 +90,75 @@ $(BUILD)/sequencer_gates.json: $(SEQUENCER_RTL)
 $(BUILD)/sequencer_gates.sp: $(BUILD)/sequencer_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) sequencer sequencer_gates $@
 
+# Routed netlist
+# The flow's final netlist on the kit's cells, in the port order of the gate-level
+# one. The placed cells are checked against it, so that no cell with devices,
+# such as a decap, is left out. Fill and tap cells hold none.
+FLOW_FINAL := $(BUILD)/flow/results/sky130hd/sequencer/base
+FLOW_SOURCES := $(SEQUENCER_RTL) $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) flow/run.sh
+
+$(FLOW_FINAL)/6_final.v $(FLOW_FINAL)/6_final.def $(FLOW_FINAL)/6_final.odb &: $(FLOW_SOURCES)
+	env -u SIGNOFF_DIR bash flow/run.sh
+
+$(BUILD)/sequencer_routed.json: $(FLOW_FINAL)/6_final.v
+	$(YOSYS) -q -l $(BUILD)/sequencer_routed.log -p 'read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -top sequencer; check -assert; write_json $@'
+
+$(BUILD)/sequencer_routed.sp: $(BUILD)/sequencer_routed.json $(BUILD)/sequencer_gates.json $(FLOW_FINAL)/6_final.def scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py --port-order $(BUILD)/sequencer_gates.json --def $(FLOW_FINAL)/6_final.def \
+		$< $(CELL_SPICE) sequencer sequencer_routed $@
+
 # Layout of the column and its cells, one script each in layout/
 LAYOUT_CELLS := pixel sampler clamp ota driver core column_sink bias level_shifter rdr_driver row_slice column
 
-gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/burstpixelcolumn.gds
 
 $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) &: $(wildcard layout/*.py)
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py $(BUILD)/gds || exit 1; done
 
-doc/core.png doc/column.png: doc/%.png: $(BUILD)/gds/%.gds layout/render.py
+# the hard macro, which places the flow's routed sequencer below the column
+$(BUILD)/gds/burstpixelcolumn.gds: $(wildcard layout/*.py) $(FLOW_FINAL)/6_final.odb
+	$(PYTHON_EXE) layout/burstpixelcolumn.py $(BUILD)/gds
+
+# Views of the hard macro for the chip team: LEF abstract, and Liberty at the flow's two corners
+MACRO_GDS := $(BUILD)/gds/burstpixelcolumn.gds
+MACRO_PINS := layout/burstpixelcolumn_pins.tsv
+VIEWS := $(BUILD)/views
+FLOW_WORK := $(BUILD)/flow
+FLOW_RESULTS = $(FLOW_WORK)/results/sky130hd/sequencer/base
+FLOW_MAKE = make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+	WORK_HOME=$(abspath $(FLOW_WORK))
+# the extracted cell whose ports give the analog pins' capacitance
+VIEWS_EXTRACTED := burstpixelcolumn
+VIEWS_SPICE := $(BUILD)/extracted/$(VIEWS_EXTRACTED).spice
+# 5 V supply at the slow and fast ends of the specification's range
+VIEWS_VDD_slow := 4.5
+VIEWS_VDD_fast := 5.5
+
+.PHONY: views
+views: $(VIEWS)/burstpixelcolumn.lef $(VIEWS)/burstpixelcolumn_slow.lib $(VIEWS)/burstpixelcolumn_fast.lib
+
+$(VIEWS)/burstpixelcolumn.lef: $(MACRO_GDS) $(MACRO_PINS) scripts/write_lef.py scripts/write_lef.tcl scripts/pins.py
+	$(PYTHON_EXE) scripts/write_lef.py $(MACRO_GDS) $@ --pins $(MACRO_PINS)
+
+# The flow's run target pipes OpenROAD through tee, which hides its exit status. The models
+# are therefore removed first and must exist afterwards.
+$(VIEWS)/sequencer_slow.lib $(VIEWS)/sequencer_fast.lib &: $(FLOW_RESULTS)/6_final.odb scripts/timing_model.tcl
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	mkdir -p $(VIEWS)
+	rm -f $(VIEWS)/sequencer_slow.lib $(VIEWS)/sequencer_fast.lib
+	TIMING_MODEL_DIR=$(abspath $(VIEWS)) $(FLOW_MAKE) run RUN_SCRIPT=$(abspath scripts/timing_model.tcl) \
+		RUN_LOG_NAME_STEM=7_timing_model > $(VIEWS)/timing_model.log 2>&1
+	@test -f $(VIEWS)/sequencer_slow.lib -a -f $(VIEWS)/sequencer_fast.lib || \
+		{ tail -n 20 $(VIEWS)/timing_model.log; exit 1; }
+
+$(VIEWS_SPICE): $(BUILD)/gds/$(VIEWS_EXTRACTED).gds cells/$(VIEWS_EXTRACTED).sp
+	signoff extract signoff/drawn.toml $(VIEWS_EXTRACTED)
+
+$(VIEWS)/burstpixelcolumn_%.lib: $(VIEWS)/sequencer_%.lib $(MACRO_GDS) $(MACRO_PINS) $(VIEWS_SPICE) scripts/liberty.py scripts/pins.py
+	$(PYTHON_EXE) scripts/liberty.py $< $@ --vdd $(VIEWS_VDD_$*) --pins $(MACRO_PINS) --gds $(MACRO_GDS) \
+		--spice $(VIEWS_SPICE) --subckt $(VIEWS_EXTRACTED)
+
+doc/core.png doc/column.png doc/burstpixelcolumn.png: doc/%.png: $(BUILD)/gds/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 clean:
@@ -113,7 +175,7 @@ CORNER_ff := ff_hot
 CORNER_NAME = $(or $(CORNER_$(CORNER)),$(CORNER))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-column wake swing bias ota powerdown cosim_walk model noise: all
+column wake swing bias ota powerdown cosim_walk model noise macro: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME)
 
 # the sequencer's own bench and reset test in Icarus, around the model
@@ -123,6 +185,11 @@ logic:
 # the sequencer through the stock OpenROAD flow, into build/flow
 flow:
 	env -u SIGNOFF_DIR bash flow/run.sh
+
+# a small chip top that places the macro through the stock flow, into build/chip_top (about a
+# minute, also a bench of CI); it reads the views that all has built and does not rebuild them
+chip_top:
+	env -u SIGNOFF_DIR bash flow/chip_top/run.sh
 
 # DRC, LVS, extraction and the own rows of every drawn cell, then the benches that hold the drawn cells
 layout: all
@@ -134,6 +201,10 @@ layout: all
 CROSSING ?= ss_cold_5v5,ff_hot_4v5,ff_rc_high,ss_rc_low
 crossings: all
 	signoff sim benches/crossings.toml swing ota bias --corner $(CROSSING) --out $(BUILD)/signoff/crossings
+
+# one whole burst of the extracted macro, sequencer cells included (about half an hour on one thread)
+macro_burst: all
+	signoff sim benches/macro_burst.toml macro_burst --corner $(CORNER_NAME) --out $(BUILD)/signoff/macro_burst
 
 # the fixed-seed mismatch set; SEED picks another draw of its samples
 mc: all

@@ -18,12 +18,14 @@
 * KLU cuts a burst's CPU time by about a seventh, with out within a microvolt of the default solver
 .option klu
 
-* supplies and fixed levels
+* supplies, and the fixed levels through the largest source impedance that the datasheet allows
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Vrst vrst 0 {vrst}
+Vrst vrst_source 0 {vrst}
+Rrst vrst_source vrst 1k
 Vrdrh vrdrh 0 {vdd}
-Vrdrl vrdrl 0 {vrdrl}
+Vrdrl vrdrl_source 0 {vrdrl}
+Rrdrl vrdrl_source vrdrl 1k
 
 * 10 MHz clock, reset and a request held for 1 us, each through a source resistance
 Vclk clk_src 0 PULSE(0 {vddl} 50n 2n 2n 48n 100n)

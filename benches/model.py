@@ -2,8 +2,9 @@
 in Icarus and compares it with the same burst's rows at the five photocurrents that the fit does not use, both
 as fitted and as shipped with its defaults.
 
-A command bench of signoff (benches/model.sp assembled with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, work in
-$SIGNOFF_DIR). With a folder of an earlier run as its argument, and SIGNOFF_CORNER and SIGNOFF_TEMP set as
+A command bench of signoff (benches/model.sp assembled with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and
+benches/model_logic.sp, the sequencer's transistor netlist alone, with $SIGNOFF_HEADER and the kit's cells; work
+in $SIGNOFF_DIR). With a folder of an earlier run as its argument, and SIGNOFF_CORNER and SIGNOFF_TEMP set as
 they were, it fits and checks again from that run's tables. `model.py collect FOLDER` gathers the fits of every
 corner of a whole run into model/burstpixelcolumn_fit.svh, and `model.py table` writes the datasheet's table
 from that file.
@@ -22,6 +23,10 @@ from readout import ReadoutError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model.sp"
+LOGIC_DECK = ROOT / "benches" / "model_logic.sp"
+# the sequencer's transistor netlist and its subcircuit
+SEQUENCER = (ROOT / "build" / "sequencer_routed.sp", "sequencer_routed")
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODEL_SOURCES = [ROOT / "model" / "burstpixelcolumn.sv", ROOT / "rtl" / "sequencer.sv", ROOT / "benches" / "model_tb.sv"]
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -140,6 +145,17 @@ def assemble(deck, header, netlist, root):
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def assemble_logic(deck, header, netlist, cell, library, root):
+    """The sequencer's deck with the kit's cell library after the header and $SEQUENCER replaced by the
+    netlist's subcircuit, which the netlist must hold."""
+    if cell.lower() not in subcircuits(Path(netlist).read_text()):
+        raise ReadoutError(f"{netlist} holds no subcircuit {cell}")
+    if not Path(library).is_file():
+        raise ReadoutError(f"no cell library {library}")
+    lines = assemble(deck, header, netlist, root).replace("$SEQUENCER", cell).split("\n")
+    return "\n".join(lines[:2] + [f".include {library}"] + lines[2:])
+
+
 # fits
 
 def thermal_voltage(temp_c):
@@ -253,8 +269,88 @@ def fit(table, currents, fit_rows, temp_c):
     # bias is judged on the quiet stretch before that.
     parameters["tbias"] = settle_time(time, supply, en[0], en[0] + 1.3e-6, 0.05)
     parameters["iactive"] = readout.active_current(table, high)
-    parameters["isleep"] = readout.mean_between(time, supply, time[-1] - 200e-9, time[-1])
+    parameters["iactive_vddl"] = burst_mean_of_charge(table, high)
+    parameters["vidle"] = idle_level(table, high)
     return parameters, vrdrl
+
+
+def burst_edges(table, high):
+    """en's rise, the first rdr rise, en's fall and the row period, from the two first rdr rises."""
+    time = readout.column(table, "time")
+    rises = readout.crossings(time, readout.column(table, "en"), high / 2, True)
+    falls = readout.crossings(time, readout.column(table, "en"), high / 2, False)
+    strobes = readout.crossings(time, readout.column(table, "rdr"), high / 2, True)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise ReadoutError(f"expected one burst, found en rising {len(rises)} and falling {len(falls)} times")
+    if len(strobes) < 2 or not rises[0] < strobes[0] < strobes[1] < falls[0]:
+        raise ReadoutError(f"{len(strobes)} rdr strobes, not two or more inside the burst")
+    return rises[0], strobes[0], falls[0], strobes[1] - strobes[0]
+
+
+def burst_mean_of_charge(table, high):
+    """Mean vddl current of the column over its burst, from the charge that the deck integrates."""
+    time, charge = readout.column(table, "time"), readout.column(table, "vddl_charge")
+    rise, _, fall, _ = burst_edges(table, high)
+    return (readout.value_at(time, charge, fall) - readout.value_at(time, charge, rise)) / (fall - rise)
+
+
+def idle_level(table, high):
+    """out 10 ns before the wake request, the level that it holds before the first burst."""
+    time = readout.column(table, "time")
+    wake = readout.crossings(time, readout.column(table, "wake_req"), high / 2, True)
+    if len(wake) != 1:
+        raise ReadoutError(f"wake_req rises {len(wake)} times, not once")
+    return readout.value_at(time, readout.column(table, "out"), wake[0] - 10e-9)
+
+
+def clamp_offset(table, high):
+    """Largest distance of out from vrdrl 10 ns before each rdr strobe ends, late in the clamp's reset."""
+    time, out, vrdrl = readout.column(table, "time"), readout.column(table, "out"), readout.column(table, "vrdrl")
+    falls = readout.crossings(time, readout.column(table, "rdr"), high / 2, False)
+    if len(falls) != readout.ROWS:
+        raise ReadoutError(f"rdr falls {len(falls)} times, not {readout.ROWS}")
+    return max(abs(readout.value_at(time, out, t - 10e-9) - readout.value_at(time, vrdrl, t - 10e-9)) for t in falls)
+
+
+SLEEP_SUPPLIES = ("sleep_vdd", "sleep_vddl", "sleep_vrst", "sleep_vrdrh", "sleep_vrdrl")
+
+
+def power_down(sleep):
+    """The column's current in power-down from the run that never wakes: each supply's mean over the run's
+    last microsecond, counted by magnitude as the power-down bench counts it, because vrdrl sinks what leaks
+    from vrdrh."""
+    time, high = readout.column(sleep, "time"), readout.logic_level(sleep)
+    for name in ("wake_req", "en"):
+        if readout.crossings(time, readout.column(sleep, name), high / 2, True):
+            raise ReadoutError(f"{name} rises in the power-down run")
+    if time[-1] < 3e-6:
+        raise ReadoutError(f"the power-down run ends at {time[-1]:.3g} s, before 3 us")
+    return sum(abs(readout.mean_between(time, readout.column(sleep, name), time[-1] - 1e-6, time[-1]))
+               for name in SLEEP_SUPPLIES)
+
+
+def logic_currents(logic, burst):
+    """The sequencer's mean vddl current in sleep and over a whole burst, from its run alone. That run holds
+    the settling period and one row period, so the stretch from en to the first rdr counts once and the row
+    period counts for the rest of the column's burst (en rise, first rdr, en fall, row period)."""
+    time, high = readout.column(logic, "time"), readout.logic_level(logic)
+    current = readout.column(logic, "ilogic")
+    edges = {name: readout.crossings(time, readout.column(logic, name), high / 2, True)
+             for name in ("rst_n", "wake_req", "en", "rdr")}
+    if any(len(edges[name]) != 1 for name in ("rst_n", "wake_req", "en")) or len(edges["rdr"]) < 2:
+        raise ReadoutError("the sequencer's run needs one reset release, request and en rise and two rdr rises, "
+                           f"not {', '.join(f'{len(v)} {k}' for k, v in edges.items())}")
+    rise, first, fall, period = burst
+    (en,), strobes = edges["en"], edges["rdr"]
+    for name, alone, column in (("en to the first rdr", strobes[0] - en, first - rise),
+                                ("the row period", strobes[1] - strobes[0], period)):
+        if abs(alone - column) > 20e-9:
+            raise ReadoutError(f"{name} is {1e6 * alone:.3f} us for the sequencer alone, {1e6 * column:.3f} us "
+                               "in the column")
+    sleep = readout.mean_between(time, current, edges["rst_n"][0] + 100e-9, edges["wake_req"][0])
+    start = readout.mean_between(time, current, en, strobes[0])
+    row = readout.mean_between(time, current, strobes[0], strobes[1])
+    return sleep, (start * (first - rise) + row * (fall - first)) / (fall - rise)
 
 
 def model_corrected(parameters, current, vrdrl):
@@ -268,8 +364,9 @@ def model_corrected(parameters, current, vrdrl):
 # model in Icarus
 
 PARAMETER_NAMES = {"vp": "VP", "n": "N", "i_s": "IS", "i_dark": "IDARK", "temp_c": "TEMP_C", "vref": "VREF",
-                   "ron": "RON", "gain": "GAIN", "voff": "VOFF", "tbias": "TBIAS", "iactive": "IACTIVE",
-                   "isleep": "ISLEEP"}
+                   "ron": "RON", "gain": "GAIN", "voff": "VOFF", "vidle": "VIDLE", "tbias": "TBIAS",
+                   "iactive": "IACTIVE", "iactive_vddl": "IACTIVE_VDDL", "ilogic_active": "ILOGIC_ACTIVE",
+                   "ilogic_sleep": "ILOGIC_SLEEP", "isleep": "ISLEEP"}
 
 
 def parameter_list(parameters, corner):
@@ -343,12 +440,12 @@ def step_mean(changes, start, stop):
     return area / (stop - start)
 
 
-def run_model(folder, parameters, corner, currents, vrdrl):
+def run_model(folder, parameters, corner, currents, levels):
     """One burst of the model in Icarus with the given parameters (None for its defaults); returns what the
-    testbench printed."""
+    testbench printed. levels are vrst, vrdrh and vrdrl."""
     folder.mkdir(exist_ok=True)
     (folder / "model_parameters.svh").write_text(parameter_list(parameters, corner))
-    (folder / "model_stimulus.txt").write_text("\n".join(f"{v:.9e}" for v in [vrdrl] + currents) + "\n")
+    (folder / "model_stimulus.txt").write_text("\n".join(f"{v:.9e}" for v in list(levels) + currents) + "\n")
     binary = folder / "model_tb.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(binary)]
                                  + [str(path) for path in MODEL_SOURCES], capture_output=True, text=True)
@@ -402,20 +499,25 @@ def bench(folder, corner, temp_c, deck_text):
     table = readout.read_table(folder / "model_burst.dat")
     high = readout.logic_level(table)
     parameters, vrdrl = fit(table, currents, fit_rows, temp_c)
+    parameters["isleep"] = power_down(readout.read_table(folder / "model_sleep.dat"))
+    parameters["ilogic_sleep"], parameters["ilogic_active"] = logic_currents(
+        readout.read_table(folder / "model_logic.dat"), burst_edges(table, high))
     write_fit(folder / "model_fit.txt", parameters, corner)
 
     rows = corrected_levels(table, high)
     fit_errors = [model_corrected(parameters, currents[row], vrdrl) - rows[row]["corrected"] for row in fit_rows]
     check_currents = [currents[row] for row in check_rows]
     transistors = [rows[row]["corrected"] for row in check_rows]
-    column_active = readout.active_current(table, high)
+    # the macro's burst: the column's own supplies, vddl included, and the sequencer's vddl
+    column_active = parameters["iactive"] + parameters["iactive_vddl"] + parameters["ilogic_active"]
+    levels = [readout.column(table, name)[-1] for name in ("vrst", "vrdrh", "vrdrl")]
 
     # the model as fitted here, then as shipped
-    printed = run_model(folder, parameters, corner, currents, vrdrl)
+    printed = run_model(folder, parameters, corner, currents, levels)
     wake, windows = model_rows(printed, currents, parameters, vrdrl)
     worst = errors_by_label(check_currents, [windows[row][2] for row in check_rows], transistors)
     fitted_active = model_active(printed)
-    shipped_printed = run_model(folder / "shipped", None, corner, currents, vrdrl)
+    shipped_printed = run_model(folder / "shipped", None, corner, currents, levels)
     _, shipped_windows = model_rows(shipped_printed, currents, None, vrdrl)
     shipped = errors_by_label(check_currents, [shipped_windows[row][2] for row in check_rows], transistors)
     shipped_active = model_active(shipped_printed)
@@ -436,7 +538,11 @@ def bench(folder, corner, temp_c, deck_text):
                 ("idark_fa", 1e15 * parameters["i_dark"]), ("vref_mv", 1000 * parameters["vref"]),
                 ("ron_kohm", 1e-3 * parameters["ron"]), ("gain", parameters["gain"]),
                 ("voff_mv", 1000 * parameters["voff"]), ("tbias_us", 1e6 * parameters["tbias"]),
-                ("active_ua", 1e6 * parameters["iactive"]), ("sleep_na", 1e9 * parameters["isleep"]),
+                ("active_ua", 1e6 * column_active), ("column_active_ua", 1e6 * parameters["iactive"]),
+                ("column_vddl_ua", 1e6 * parameters["iactive_vddl"]),
+                ("logic_active_ua", 1e6 * parameters["ilogic_active"]),
+                ("logic_sleep_ua", 1e6 * parameters["ilogic_sleep"]), ("sleep_na", 1e9 * parameters["isleep"]),
+                ("idle_v", parameters["vidle"]), ("clamp_offset_mv", 1000 * clamp_offset(table, high)),
                 ("check_active_ua", 1e6 * column_active), ("model_active_ua", 1e6 * fitted_active),
                 ("active_mismatch_pct", 100 * abs(fitted_active / column_active - 1)),
                 ("shipped_error_mv", 1000 * max(shipped.values())),
@@ -535,8 +641,20 @@ def collect(run_folder, source):
 TABLE_ROWS = [("VP (V)", "VP", 1, "{:.4f}"), ("N", "N", 1, "{:.4f}"), ("IS (nA)", "IS", 1e9, "{:.2f}"),
               ("IDARK (fA)", "IDARK", 1e15, "{:.0f}"), ("VREF (mV)", "VREF", 1e3, "{:.2f}"),
               ("RON (kohm)", "RON", 1e-3, "{:.2f}"), ("GAIN", "GAIN", 1, "{:.5f}"), ("VOFF (mV)", "VOFF", 1e3, "{:.2f}"),
-              ("TBIAS (us)", "TBIAS", 1e6, "{:.3f}"), ("IACTIVE (uA)", "IACTIVE", 1e6, "{:.2f}"),
-              ("ISLEEP (nA)", "ISLEEP", 1e9, "{:.2f}")]
+              ("VIDLE (V), out before the first burst", "VIDLE", 1, "{:.4f}"),
+              ("TBIAS (us)", "TBIAS", 1e6, "{:.3f}"),
+              ("IACTIVE (uA), column from vdd, vrst, vrdrh and vrdrl in a burst", "IACTIVE", 1e6, "{:.2f}"),
+              ("IACTIVE_VDDL (uA), column's level shifters from vddl in a burst", "IACTIVE_VDDL", 1e6, "{:.3f}"),
+              ("ILOGIC_ACTIVE (uA), sequencer from vddl in a burst", "ILOGIC_ACTIVE", 1e6, "{:.3f}"),
+              ("ILOGIC_SLEEP (uA), sequencer from vddl in sleep, clock running", "ILOGIC_SLEEP", 1e6, "{:.3f}"),
+              ("ISLEEP (pA), column in power-down, every supply", "ISLEEP", 1e12, "{:.1f}")]
+
+TABLE_NOTE = ("Every current leaves the photocurrents out. The model's idd is IACTIVE + IACTIVE_VDDL + ILOGIC_ACTIVE "
+              "while en is high and ISLEEP + ILOGIC_SLEEP otherwise. IACTIVE_VDDL comes from the column with its "
+              "sequencer co-simulated, and both ILOGIC figures from a separate run of the sequencer's transistor "
+              "netlist alone, with 20 fF on each output. ISLEEP is the mean over the last microsecond of a dark 4 us "
+              "run with reset released and no request, as the power-down bench takes it, each supply counted by "
+              "magnitude.")
 
 
 def table_text(fits, source):
@@ -546,20 +664,25 @@ def table_text(fits, source):
     for label, name, scale, form in TABLE_ROWS:
         lines.append(f"   * - {label}")
         lines += [f"     - {form.format(fits[corner][name] * scale)}" for corner in CORNERS]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + ["", TABLE_NOTE]) + "\n"
 
 
 def simulate(folder):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ReadoutError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    deck = folder / "model.sp"
-    deck.write_text(assemble(DECK, header, netlist, ROOT))
-    (folder / "model_burst.dat").unlink(missing_ok=True)
-    with open(folder / "model_run.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode:
-        raise ReadoutError(f"ngspice exited with {run.returncode}, see {folder / 'model_run.log'}")
+    kit = os.environ.get("PDK_ROOT")
+    if not header or not netlist or not kit:
+        raise ReadoutError("SIGNOFF_HEADER, SIGNOFF_NETLIST and PDK_ROOT must be set")
+    (folder / "model.sp").write_text(assemble(DECK, header, netlist, ROOT))
+    sequencer, cell = SEQUENCER
+    (folder / "model_logic.sp").write_text(assemble_logic(LOGIC_DECK, header, sequencer, cell,
+                                                          Path(kit) / CELL_LIBRARY, ROOT))
+    for deck, tables in (("model", ("model_burst.dat", "model_sleep.dat")), ("model_logic", ("model_logic.dat",))):
+        for table in tables:
+            (folder / table).unlink(missing_ok=True)
+        with open(folder / f"{deck}_run.log", "w") as log:
+            run = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        if run.returncode:
+            raise ReadoutError(f"ngspice exited with {run.returncode}, see {folder / f'{deck}_run.log'}")
 
 
 def main(argv):

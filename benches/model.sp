@@ -31,10 +31,41 @@ Iph15 pd15 phgnd {i15}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save out valid wake_req en rdr vrdrl vddl pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 vdd#branch vrdrh#branch vrdrl#branch vrst#branch vph#branch
+save out valid wake_req en rdr vrst vrdrh vrdrl vddl pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 vdd#branch vddl#branch vrdrh#branch vrdrl#branch vrst#branch vph#branch
 tran 5n 34u
 let isupply = -(i(vdd) + i(vrdrh) + i(vrdrl) + i(vrst)) - i(vph)
-linearize out valid wake_req en rdr vrdrl vddl isupply pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-wrdata model_burst.dat out valid wake_req en rdr vrdrl vddl isupply pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+* The shifters draw vddl in spikes shorter than the 5 ns grid, so their charge is integrated before the grid is laid.
+let vddl_charge = integ(-i(vddl))
+linearize out valid wake_req en rdr vrst vrdrh vrdrl vddl isupply vddl_charge pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+wrdata model_burst.dat out valid wake_req en rdr vrst vrdrh vrdrl vddl isupply vddl_charge pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+
+* power-down: dark, reset released, no request
+* A microsecond after a burst the column still draws many times its power-down current, because its floating
+* nodes settle only by leakage, so power-down is taken from a run of its own that never wakes.
+alterparam twake=1
+alterparam i0=0
+alterparam i1=0
+alterparam i2=0
+alterparam i3=0
+alterparam i4=0
+alterparam i5=0
+alterparam i6=0
+alterparam i7=0
+alterparam i8=0
+alterparam i9=0
+alterparam i10=0
+alterparam i11=0
+alterparam i12=0
+alterparam i13=0
+alterparam i14=0
+alterparam i15=0
+reset
+tran 5n 4u
+let sleep_vdd = i(vdd)
+let sleep_vddl = i(vddl)
+let sleep_vrst = i(vrst)
+let sleep_vrdrh = i(vrdrh)
+let sleep_vrdrl = i(vrdrl)
+wrdata model_sleep.dat out vddl wake_req en sleep_vdd sleep_vddl sleep_vrst sleep_vrdrh sleep_vrdrl
 .endc
 .end

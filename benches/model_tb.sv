@@ -3,12 +3,14 @@
 
 module model_tb;
 
+  supply1 vdd, vddl;
+  supply0 vss;
+  real  vrst, vrdrh, vrdrl;
+  real  pd[16];
+  real  out;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic wake_req = 1'b0;
-  real  iph[16];
-  real  vrdrl;
-  real  out, idd;
   logic valid, busy;
 
   // The parameter list is written by the model bench from its fit.
@@ -28,12 +30,18 @@ module model_tb;
     file = $fopen("model_stimulus.txt", "r");
     if (file == 0) $fatal(1, "model_tb: no model_stimulus.txt");
     count = $fscanf(file, "%f", value);
+    if (count != 1) $fatal(1, "model_tb: no vrst in model_stimulus.txt");
+    vrst = value;
+    count = $fscanf(file, "%f", value);
+    if (count != 1) $fatal(1, "model_tb: no vrdrh in model_stimulus.txt");
+    vrdrh = value;
+    count = $fscanf(file, "%f", value);
     if (count != 1) $fatal(1, "model_tb: no vrdrl in model_stimulus.txt");
     vrdrl = value;
     for (int row = 0; row < 16; row++) begin
       count = $fscanf(file, "%f", value);
       if (count != 1) $fatal(1, "model_tb: no photocurrent for row %0d", row);
-      iph[row] = value;
+      pd[row] = value;
     end
     $fclose(file);
 
@@ -52,11 +60,11 @@ module model_tb;
 
   always @(negedge valid)
     if (rst_n) $display("window rise_ns %0.3f fall_ns %0.3f corrected %0.9f idd %0.6e",
-                        rise, $realtime, vrdrl - out, idd);
+                        rise, $realtime, vrdrl - out, column.idd);
 
   // Supply current
   // en is the model's own, inside it, so that the burst is the one the transistor bench averages over.
-  always @(idd) $display("idd_ns %0.3f %0.9e", $realtime, idd);
+  always @(column.idd) $display("idd_ns %0.3f %0.9e", $realtime, column.idd);
 
   always @(posedge column.en) $display("en_ns rise %0.3f", $realtime);
 

@@ -1,4 +1,4 @@
-* burstpixelcolumn power-down bench: dark, clock stopped, sequencer as synthesised kit cells
+* burstpixelcolumn power-down bench: the extracted macro dark, clock stopped and running
 .include ../cells/pixel.sp
 .include ../cells/column_sink.sp
 .include ../cells/sampler.sp
@@ -11,9 +11,12 @@
 .include ../cells/row_slice.sp
 .include ../cells/core.sp
 .include ../cells/column.sp
-.include ../build/sequencer_gates.sp
+.include ../cells/burstpixelcolumn.sp
 .param vdd=5.5 vddl=1.98 vrst=4.5 vrdrl=2.2 clock_runs=0
-.option klu
+* The sequencer's kit cells switch within a tenth of a nanosecond of each other. With the default
+* truncation-error tolerance the solver steps across a clock edge and the flip-flops' outputs at
+* once, and some flip-flops then take their new input, so trtol is tightened to resolve the tree.
+.option klu trtol=1
 
 * supplies and fixed levels
 Vdd vdd 0 {vdd}
@@ -30,17 +33,14 @@ Rrst_n rst_src rst_n 100
 Vwake wake_src 0 0
 Rwake wake_src wake_req 100
 
-Xseq clk rst_n wake_req en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rdr s1 s2 rs rr rz cl valid busy vddl 0 sequencer_gates
-Xcolumn vdd 0 vddl vrst vrdrh vrdrl en rdr s1 s2 rs rr rz cl out
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 column
+Xmacro vdd 0 vddl vrst vrdrh vrdrl pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 out clk rst_n wake_req valid busy burstpixelcolumn
 Cout out 0 0.5p
 
 * The clamp node, the OTA output and out float in sleep, where only leakage sets them. Without a
 * starting level the operating point failed in two mismatch samples at ss_cold and fell back to a
 * transient start. Each burst drives them before they are read. The column line is left free,
 * because released from 0 V it leaks upward at ff_hot and kicks row 0's sense node by 0.07 mV.
-.ic v(xcolumn.xcore.hold)=0 v(xcolumn.xcore.drive)=0 v(out)=0
+.ic v(xmacro.xcolumn.xcore.hold)=0 v(xmacro.xcolumn.xcore.drive)=0 v(out)=0
 Cvalid valid 0 20f
 Cbusy busy 0 20f
 
@@ -82,12 +82,18 @@ let current_na = 1e9 * (abs(i_vdd) + abs(i_vddl) + abs(i_vrst) + abs(i_vrdrh) + 
 print current_na
 print start_drift_mv
 
-* the same sleep with the 10 MHz clock running, which the sequencer needs to catch a request
+* the same sleep with the 10 MHz clock running, which the sequencer's own clock gate holds back
 alterparam clock_runs=1
 reset
 tran 5n 4u
+meas tran clock_vdd avg i(vdd) from=3u to=4u
 meas tran clock_vddl avg i(vddl) from=3u to=4u
+meas tran clock_vrst avg i(vrst) from=3u to=4u
+meas tran clock_vrdrh avg i(vrdrh) from=3u to=4u
+meas tran clock_vrdrl avg i(vrdrl) from=3u to=4u
 let sleep_clock_vddl_na = 1e9*abs(clock_vddl)
+let sleep_clock_current_na = 1e9 * (abs(clock_vdd) + abs(clock_vddl) + abs(clock_vrst) + abs(clock_vrdrh) + abs(clock_vrdrl))
 print sleep_clock_vddl_na
+print sleep_clock_current_na
 .endc
 .end

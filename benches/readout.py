@@ -405,6 +405,52 @@ def column_swing_bench(folder):
             ("start_drift_mv", 1000 * start_drift(table, high, PIXEL_NODES))]
 
 
+def macro_reads(table, high, windows):
+    """Rows 0 (1 pA) and 1 (1 uA) of the macro, its wake time and the vddl current of its sequencer
+    and shifters, in sleep with the clock running before the request and from busy's rise on."""
+    time = column(table, "time")
+    rows = samples(table, high)
+    if len(rows) != windows:
+        raise ReadoutError(f"{len(rows)} valid windows, not {windows}")
+    wake = crossings(time, column(table, "wake_req"), high / 2, True)
+    busy = crossings(time, column(table, "busy"), high / 2, True)
+    if len(wake) != 1 or len(busy) != 1:
+        raise ReadoutError(f"wake_req rises {len(wake)} times and busy {len(busy)} times, not once each")
+    supply = column(table, "vddl#branch")
+    sleep = mean_between(time, supply, QUIET_START, wake[0] - 10e-9)
+    figures = [("swing_mv", 1000 * (rows[0]["corrected"] - rows[1]["corrected"])),
+               ("first_valid_us", 1e6 * (rows[0]["rise"] - wake[0])),
+               ("sleep_vddl_na", 1e9 * abs(sleep)),
+               ("start_drift_mv", 1000 * start_drift(table, high, PIXEL_NODES))]
+    return rows, busy[0], figures
+
+
+def macro_bench(folder):
+    """The macro up to the end of row 1's valid window."""
+    table = read_table(folder / "macro.dat")
+    high = logic_level(table)
+    time = column(table, "time")
+    _, busy, figures = macro_reads(table, high, 2)
+    figures.append(("wake_vddl_ua", 1e6 * abs(mean_between(time, column(table, "vddl#branch"), busy, time[-1]))))
+    return figures
+
+
+def macro_burst_bench(folder):
+    """The macro through one whole burst: every row, and the vddl current over the burst."""
+    table = read_table(folder / "macro_burst.dat")
+    high = logic_level(table)
+    time = column(table, "time")
+    rows, busy, figures = macro_reads(table, high, ROWS)
+    falls = crossings(time, column(table, "busy"), high / 2, False)
+    if len(falls) != 1 or falls[0] <= busy:
+        raise ReadoutError(f"busy falls {len(falls)} times after its rise")
+    corrected = [row["corrected"] for row in rows]
+    ramp = corrected[2:]
+    figures += [("burst_vddl_ua", 1e6 * abs(mean_between(time, column(table, "vddl#branch"), busy, falls[0]))),
+                ("ramp_in_order", 1 + sum(now <= before - 2e-3 for before, now in zip(ramp, ramp[1:])))]
+    return figures
+
+
 MC_LABELS = ("1p", "1n", "1u")
 
 
@@ -421,7 +467,7 @@ def mc_bench(folder):
 
 
 BENCHES = {"column": column_bench, "wake": wake_bench, "mc": mc_bench, "swing": swing_bench,
-           "column_swing": column_swing_bench}
+           "column_swing": column_swing_bench, "macro": macro_bench, "macro_burst": macro_burst_bench}
 
 
 def main(argv):

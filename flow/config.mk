@@ -21,9 +21,24 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STD_CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(STD_CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan and placement
-export CORE_UTILIZATION = 40
+# Floorplan, pins and power grid
+# The routed block is placed inside the analog macro by a script, so signals and
+# the clock stay on met1 to met3, the supplies come in on met4 stripes and met5
+# is left to the macro.
+export DIE_AREA = 0 0 68 68
+export CORE_AREA = 2.76 2.72 65.32 65.28
 export PLACE_DENSITY = 0.60
+export IO_CONSTRAINTS = $(SEQUENCER_FLOW)/io.tcl
+export PDN_TCL = $(SEQUENCER_FLOW)/pdn.tcl
+export MIN_ROUTING_LAYER = met1
+export MIN_CLK_ROUTING_LAYER = met2
+export MAX_ROUTING_LAYER = met3
+
+# Cells
+# The kit's ss model gives the 0.42 x 0.5 um hvt PFET of dlygate4sd3_1 a
+# negative Dsub and Pclm, and ngspice then leaks about 390 nA through the cell
+# at ss_hot, twice the power-down budget. Hold repair uses the other delay cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
 
 # Repair
 # Port delays count from the mean clock arrival, which exists only once the
@@ -37,3 +52,7 @@ export SEQUENCER_SDC = $(SDC_FILE)
 # Run
 export NUM_CORES = 2
 export OR_SEED = 7
+# Magic's full rules flag licon.8a in the kit's layouts of clkdlybuf4s15_1, which
+# the hold repair otherwise picks for the output buffers, and of a2111oi_0.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+	sky130_fd_sc_hd__a2111oi_0

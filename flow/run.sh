@@ -40,4 +40,14 @@ if ! SEQUENCER_FIGURES="$figures" "${flow[@]}" run RUN_SCRIPT="$root/flow/timing
     fail "the final timing failed, see $work/figures.log"
 fi
 
+# Block checks
+# The sleep current rests on the kit's clock gate, and the macro keeps met4 and
+# met5 above the block, so a netlist without the gate or a signal wire on those
+# layers fails here.
+results=$work/results/sky130hd/sequencer/base
+grep -q '^ *sky130_fd_sc_hd__dlclkp_[0-9]* ' "$results/6_final.v" || fail "no clock gate in $results/6_final.v"
+if sed -n '/^NETS /,/^END NETS/p' "$results/6_final.def" | grep -q -E '\<met[45]\>|M3M4|M4M5'; then
+    fail "a signal net of $results/6_final.def is routed above met3"
+fi
+
 python3 "$root/flow/figures.py" "$figures" || fail "no figures from $figures"

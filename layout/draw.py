@@ -11,11 +11,12 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "hvi": (75, 20),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "hvi": (75, 20),
     "rpm": (86, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "boundary": (235, 4),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # licon and mcon cuts
 CUT = 0.17
@@ -71,11 +72,11 @@ class Canvas:
 # via stacks
 # Pads are square and large enough for the minimum area of every metal they touch.
 
-VIA_PAD = {"mcon": 0.29, "via": 0.32, "via2": 0.5, "via3": 0.5}
-VIA_SIZE = {"mcon": 0.17, "via": 0.15, "via2": 0.2, "via3": 0.2}
-STACK = ["li", "met1", "met2", "met3", "met4"]
+VIA_PAD = {"mcon": 0.29, "via": 0.32, "via2": 0.5, "via3": 0.5, "via4": 1.6}
+VIA_SIZE = {"mcon": 0.17, "via": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
 CUT_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2",
-               ("met3", "met4"): "via3"}
+               ("met3", "met4"): "via3", ("met4", "met5"): "via4"}
 
 
 def via(canvas, x, y, bottom, top):

@@ -1,10 +1,9 @@
-// Real-number model of the burst pixel column for chip-level simulation. The sequencer inside is
-// the RTL itself, so every strobe and valid window is cycle-exact. Each row's signal sample is
-// the sense node given by the EKV source law of the reset transistor M1, its reference sample is
-// vrdrl less the photocurrent times M1's on-resistance, and the readout chain scales their
-// difference onto out. The parameters default to the model bench's fit at the typical corner, which
-// burstpixelcolumn_fit.svh holds with the fits of the other corners; the bench refits them at each corner
-// from the transistor column.
+// Real-number model of the burst pixel column for chip-level simulation, with the macro's own pins. The
+// sequencer inside is the RTL itself, so every strobe and valid window is cycle-exact. Each row's signal
+// sample is the sense node given by the EKV source law of the reset transistor M1, its reference sample is
+// vrdrl less the photocurrent times M1's on-resistance, and the readout chain scales their difference onto
+// out. The parameters default to the model bench's fit at the typical corner, which burstpixelcolumn_fit.svh
+// holds with the fits of the other corners; the bench refits them at each corner from the transistor column.
 `timescale 1ns / 1ps
 `include "burstpixelcolumn_fit.svh"
 
@@ -24,20 +23,30 @@ module burstpixelcolumn #(
     parameter real GAIN    = `BURSTPIXELCOLUMN_TT_GAIN,
     parameter real VOFF    = `BURSTPIXELCOLUMN_TT_VOFF, // (V)
 
-    // wake and supply
+    // out before the first burst (V)
+    parameter real VIDLE   = `BURSTPIXELCOLUMN_TT_VIDLE,
+
+    // wake and supply, photocurrents excluded
     parameter real TBIAS   = `BURSTPIXELCOLUMN_TT_TBIAS, // en to a settled readout current (s)
-    parameter real IACTIVE = `BURSTPIXELCOLUMN_TT_IACTIVE, // mean 5 V current while en is high (A)
-    parameter real ISLEEP  = `BURSTPIXELCOLUMN_TT_ISLEEP // 5 V current after the burst (A)
+    parameter real IACTIVE = `BURSTPIXELCOLUMN_TT_IACTIVE, // column, mean of vdd, vrst, vrdrh and vrdrl while en is high (A)
+    parameter real IACTIVE_VDDL = `BURSTPIXELCOLUMN_TT_IACTIVE_VDDL, // column, mean vddl of its level shifters while en is high (A)
+    parameter real ILOGIC_ACTIVE = `BURSTPIXELCOLUMN_TT_ILOGIC_ACTIVE, // sequencer, mean vddl while en is high (A)
+    parameter real ILOGIC_SLEEP = `BURSTPIXELCOLUMN_TT_ILOGIC_SLEEP, // sequencer, vddl in sleep with the clock running (A)
+    parameter real ISLEEP  = `BURSTPIXELCOLUMN_TT_ISLEEP // column in power-down, every supply (A)
 ) (
+    inout  wire  vdd,
+    inout  wire  vss,
+    inout  wire  vddl,
+    input  real  vrst,
+    input  real  vrdrh,
+    input  real  vrdrl,      // RDR low level and clamp reference (V)
+    input  real  pd[16],     // current that each photodiode draws from its sense node (A)
+    output real  out,
     input  logic clk,
     input  logic rst_n,
     input  logic wake_req,
-    input  real  iph[16],    // photocurrent of each row (A)
-    input  real  vrdrl,      // RDR low level and clamp reference (V)
-    output real  out,
     output logic valid,
-    output logic busy,
-    output real  idd         // current drawn from the 5 V supplies, photocurrents excluded (A)
+    output logic busy
 );
 
   localparam real Boltzmann = 1.380649e-23;
@@ -82,7 +91,11 @@ module burstpixelcolumn #(
   );
 
   // Supply current
-  assign idd = en ? IACTIVE : ISLEEP;
+  // Benches read idd hierarchically. The fit holds vrst at 4.5 V and vrdrh at vdd, so the model does not
+  // follow either level.
+  real idd;
+
+  assign idd = en ? IACTIVE + IACTIVE_VDDL + ILOGIC_ACTIVE : ISLEEP + ILOGIC_SLEEP;
 
   // Bias start-up
   // A row sampled before the readout current has settled reads wrong on the transistors, which
@@ -104,13 +117,13 @@ module burstpixelcolumn #(
 
   always @(negedge s1) begin
     sampled_early = !settled();
-    signal_sample = sense_signal(iph[row_of(sel)]);
+    signal_sample = sense_signal(pd[row_of(sel)]);
   end
 
   always @(negedge s2) begin
     if (sel != '0) begin
       row = row_of(sel);
-      reference_sample = sense_reference(iph[row], vrdrl);
+      reference_sample = sense_reference(pd[row], vrdrl);
       difference = corrected(signal_sample, reference_sample);
       if (sampled_early) begin
         $warning("burstpixelcolumn: row %0d sampled %0.3f us after en, before the bias settled",
@@ -120,10 +133,33 @@ module burstpixelcolumn #(
     end
   end
 
-  // The clamp's difference reaches out when rr closes, and out floats, holding its level, in sleep.
-  initial out = 0.0;
+  // Output
+  // out sits at vrdrl while the clamp is reset (cl, from the start of the settling period and from cycle 8
+  // of each row period) and takes the row's difference when rr closes. After the last window it floats,
+  // holding its level, through sleep.
+  logic clamped = 1'b0;
+  logic fresh = 1'b0;
 
-  always @(posedge rr) out = vrdrl - difference;
+  initial out = VIDLE;
+
+  always @(posedge cl) begin
+    clamped = 1'b1;
+    fresh = 1'b0;
+    out = vrdrl;
+  end
+
+  always @(vrdrl) if (clamped) out = vrdrl;
+
+  always @(negedge en) clamped = 1'b0;
+
+  always @(negedge s2) if (sel != '0) fresh = 1'b1;
+
+  always @(posedge rr)
+    if (fresh) begin
+      clamped = 1'b0;
+      fresh = 1'b0;
+      out = vrdrl - difference;
+    end
 
   function automatic integer row_of(input logic [15:0] select);
     for (int k = 0; k < 16; k++) if (select[k]) return k;

@@ -1,10 +1,11 @@
-// Burst sequencer of the pixel column. A rising edge of wake_req, seen through a
-// two-flop synchroniser, starts one burst: 20 cycles of bias and OTA settling,
-// in which the sample capacitors are brought to the levels that a previous row
-// would have left, then one 18-cycle period per row and one more period that
-// finishes row 15, after which every output returns to 0 and the column sleeps.
-// A request that is still high at the end of a burst starts nothing until
-// wake_req is seen low.
+// Burst sequencer of the pixel column. A rising edge of wake_req sets a request
+// flop clocked by wake_req itself, whose output opens the clock gate and passes
+// through a two-flop synchroniser to start one burst: 20 cycles of bias and OTA
+// settling, in which the sample capacitors are brought to the levels that a
+// previous row would have left, then one 18-cycle period per row and one more
+// period that finishes row 15, after which every output returns to 0 and the
+// gate stops the clock. busy holds the request flop clear, so a request that is
+// still high at the end of a burst starts nothing until it has been low.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -52,25 +53,55 @@ module sequencer (
   localparam int unsigned FlushOff = 14, ShareOn = 15, ShareOff = 17;
   localparam int unsigned PrimeSelect = 17, PrimeTrack = 18;
 
-  // Request synchroniser and edge detect
-  // The flops reset to 0, so a request that is already high when reset is
-  // released counts as a new edge.
-  logic wake_meta, wake_sync, wake_seen;
-  logic wake_edge;
+  // Request flop
+  // It is held clear in reset and through the burst, so only an edge that comes
+  // after reset is released and outside a burst is a request.
+  logic wake_clear_n, wake_caught;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  assign wake_clear_n = rst_n && !busy;
+
+  always_ff @(posedge wake_req or negedge wake_clear_n) begin
+    if (!wake_clear_n) wake_caught <= 1'b0;
+    else wake_caught <= 1'b1;
+  end
+
+  // Clock gate
+  // The enable rises asynchronously to clk when a request comes, so the gate's
+  // latch can go metastable and pass a runt or late edge. In sleep every flop
+  // except wake_meta already holds its next state, so such an edge can only move
+  // the request into the synchroniser. Synthesis and the flow get the kit's
+  // latch-based gate, and simulators the same latch and AND written out.
+  logic clock_enable;
+  wire  clk_gated;
+
+  assign clock_enable = wake_caught || busy;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .CLK (clk),
+      .GATE(clock_enable),
+      .GCLK(clk_gated)
+  );
+`else
+  logic enable_latched;
+
+  always_latch if (!clk) enable_latched = clock_enable;
+
+  assign clk_gated = clk && enable_latched;
+`endif
+
+  // Request synchroniser
+  logic wake_meta, wake_sync;
+
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       wake_meta <= 1'b0;
       wake_sync <= 1'b0;
-      wake_seen <= 1'b0;
     end else begin
-      wake_meta <= wake_req;
+      wake_meta <= wake_caught;
       wake_sync <= wake_meta;
-      wake_seen <= wake_sync;
     end
   end
-
-  assign wake_edge = wake_sync && !wake_seen;
 
   // State and counters
   // busy doubles as the awake flag, and row reaches Rows in the extra period.
@@ -87,7 +118,7 @@ module sequencer (
 
     if (!busy) begin
       cycle_next = '0;
-      if (wake_edge) begin
+      if (wake_sync) begin
         awake_next    = 1'b1;
         settling_next = 1'b1;
       end
@@ -146,7 +177,7 @@ module sequencer (
   end
 
   // Registers
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       settling <= 1'b0;
       cycle    <= '0;

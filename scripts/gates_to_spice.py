@@ -1,11 +1,15 @@
 # Generates a transistor-level SPICE subcircuit of kit cells from a Yosys JSON netlist.
-"""Usage: gates_to_spice.py NETLIST.json KIT_CELLS.spice TOP SUBCKT OUT.sp
+"""Usage: gates_to_spice.py [--port-order NETLIST.json] [--def LAYOUT.def]
+                         NETLIST.json KIT_CELLS.spice TOP SUBCKT OUT.sp
 
-The subcircuit keeps the module's port order, with bus bits written LSB first
-(sel0 ... sel15), and adds vddl and vss. Kit cells are instantiated by their
-kit names in the kit's own port order. The kit SPICE itself is not included.
+The subcircuit keeps the module's port order, or that of the same module in
+the --port-order netlist, with bus bits written LSB first (sel0 ... sel15), and
+adds vddl and vss. Kit cells are instantiated by their kit names in the kit's
+own port order. The kit SPICE itself is not included. With --def, every placed
+component whose kit cell holds devices must be an instance of the netlist.
 """
 
+import argparse
 import json
 import re
 import sys
@@ -13,17 +17,49 @@ import sys
 POWER = {"VPWR": "vddl", "VPB": "vddl", "VGND": "vss", "VNB": "vss"}
 
 
-def kit_ports(path):
-    """Port lists of every .subckt in the kit file, continuation lines joined."""
-    ports = {}
+def kit_cells(path):
+    """Port lists and device counts of every .subckt in the kit file, continuation lines joined."""
+    ports, devices = {}, {}
     with open(path) as handle:
         text = handle.read()
     text = re.sub(r"\n\+", " ", text)
+    cell = None
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            ports[fields[1]] = [f for f in fields[2:] if "=" not in f]
-    return ports
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) >= 2:
+            cell = fields[1]
+            ports[cell] = [f for f in fields[2:] if "=" not in f]
+            devices[cell] = 0
+        elif keyword == ".ends":
+            cell = None
+        elif cell is not None and not keyword.startswith("."):
+            devices[cell] += 1
+    return ports, devices
+
+
+def def_components(path):
+    """Instance name and master of every component of a DEF file, escapes removed."""
+    with open(path) as handle:
+        text = handle.read()
+    section = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M)
+    if not section:
+        sys.exit(f"{path}: no COMPONENTS section")
+    components = {}
+    for statement in section.group(1).split(";"):
+        fields = statement.split()
+        if not fields:
+            continue
+        if fields[0] != "-" or len(fields) < 3:
+            sys.exit(f"{path}: unread component {statement.strip()!r}")
+        components[fields[1].replace("\\", "")] = fields[2]
+    return components
+
+
+def port_names(module):
+    return list(module["ports"])
 
 
 def bit_names(module):
@@ -52,15 +88,35 @@ def bit_names(module):
     return names
 
 
-def main():
-    if len(sys.argv) != 6:
-        sys.exit(__doc__)
-    netlist_path, kit_path, top, subckt, out_path = sys.argv[1:]
+def load_module(path, top):
+    with open(path) as handle:
+        modules = json.load(handle)["modules"]
+    if top not in modules:
+        sys.exit(f"{path}: no module {top}")
+    return modules[top]
 
-    with open(netlist_path) as handle:
-        module = json.load(handle)["modules"][top]
-    kit = kit_ports(kit_path)
+
+def main():
+    parser = argparse.ArgumentParser(usage=__doc__)
+    parser.add_argument("--port-order")
+    parser.add_argument("--def", dest="layout")
+    parser.add_argument("netlist")
+    parser.add_argument("kit")
+    parser.add_argument("top")
+    parser.add_argument("subckt")
+    parser.add_argument("out")
+    arguments = parser.parse_args()
+    top, subckt = arguments.top, arguments.subckt
+
+    module = load_module(arguments.netlist, top)
+    kit, devices = kit_cells(arguments.kit)
     names = bit_names(module)
+
+    order = port_names(module)
+    if arguments.port_order:
+        order = port_names(load_module(arguments.port_order, top))
+        if sorted(order) != sorted(port_names(module)):
+            sys.exit(f"ports of {top} differ from those in {arguments.port_order}")
 
     def node(bit):
         # Constants must be tied off by hilomap before this step.
@@ -69,12 +125,18 @@ def main():
         return names.get(bit, f"n{bit}")
 
     ports = []
-    for port, info in module["ports"].items():
-        ports += [node(bit) for bit in info["bits"]]
+    for port in order:
+        ports += [node(bit) for bit in module["ports"][port]["bits"]]
     if len(set(ports)) != len(ports):
         sys.exit("two ports share one net: insert buffers before this step")
 
-    lines = [f"* {subckt}: {top} synthesised to sky130_fd_sc_hd cells"]
+    if arguments.layout:
+        absent = sorted(f"{name} ({master})" for name, master in def_components(arguments.layout).items()
+                        if devices.get(master, 1) > 0 and name not in module["cells"])
+        if absent:
+            sys.exit(f"placed cells with devices missing from the netlist: {' '.join(absent)}")
+
+    lines = [f"* {subckt}: {top} as sky130_fd_sc_hd cells"]
     lines.append(f".subckt {subckt} {' '.join(ports)} vddl vss")
 
     missing = set()
@@ -102,7 +164,7 @@ def main():
         sys.exit(f"cells without kit SPICE: {' '.join(sorted(missing))}")
 
     lines.append(f".ends {subckt}")
-    with open(out_path, "w") as handle:
+    with open(arguments.out, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 

@@ -48,6 +48,10 @@ class WorstSlack(unittest.TestCase):
         self.assertEqual(figures.worst_slack(case("flow_setup_slow.rpt"), "max", "slow"), 77.6278)
         self.assertEqual(figures.worst_slack(case("flow_hold_fast.rpt"), "min", "fast"), 0.1590)
 
+    def test_recorded_crossing(self):
+        # a bounded path from the request flop, whose start point takes two lines
+        self.assertEqual(figures.worst_slack(case("flow_setup_crossing.rpt"), "max", "slow"), 8.0370)
+
     def test_worst_path_in_either_order(self):
         first, second = path("slow", "max", 3.5), path("slow", "max", 1.25)
         self.assertEqual(figures.worst_slack(first + second, "max", "slow"), 1.25)

@@ -274,9 +274,144 @@ class FitFile(unittest.TestCase):
             self.assertRegex(source, rf"parameter real {name}\s*= `BURSTPIXELCOLUMN_TT_{name}\b")
 
     def test_table_scales(self):
-        fits = {corner: dict(self.VALUES, IACTIVE=64.5e-6 * (k + 1)) for k, corner in enumerate(model.CORNERS)}
+        fits = {corner: dict(self.VALUES, IACTIVE=64.5e-6 * (k + 1), ISLEEP=0.5e-9 * (k + 1))
+                for k, corner in enumerate(model.CORNERS)}
         text = model.table_text(fits, "a test run")
-        self.assertIn("   * - IACTIVE (uA)\n     - 64.50\n     - 129.00\n", text)
+        self.assertIn("IACTIVE (uA), column from vdd, vrst, vrdrh and vrdrl in a burst\n     - 64.50\n     - 129.00\n",
+                      text)
+        self.assertIn("ISLEEP (pA), column in power-down, every supply\n     - 500.0\n     - 1000.0\n", text)
+
+
+def step(time, edges, low=0.0, high=1.8):
+    """A logic waveform that starts low and toggles at each edge."""
+    return [high if sum(t >= edge for edge in edges) % 2 else low for t in time]
+
+
+class Supplies(unittest.TestCase):
+    TIME = [k * 1e-9 for k in range(4001)]
+
+    def sleep_table(self, currents, wake=()):
+        table = {"time": self.TIME, "vddl": [1.8] * len(self.TIME), "wake_req": step(self.TIME, wake),
+                 "en": [0.0] * len(self.TIME)}
+        table.update({name: [value] * len(self.TIME) for name, value in zip(model.SLEEP_SUPPLIES, currents)})
+        return table
+
+    def test_power_down_counts_each_supply_by_magnitude(self):
+        # vrdrl sinks what leaks from vrdrh, and the two must add, not cancel
+        table = self.sleep_table([-0.3e-9, -0.1e-9, 0.0, -0.2e-9, 0.2e-9])
+        self.assertAlmostEqual(model.power_down(table), 0.8e-9, delta=1e-15)
+
+    def test_power_down_takes_the_last_microsecond(self):
+        table = self.sleep_table([0.0] * 5)
+        table["sleep_vdd"] = [-5e-9 if t < 3e-6 else -1e-9 for t in self.TIME]
+        self.assertAlmostEqual(model.power_down(table), 1e-9, delta=1e-15)
+
+    def test_power_down_that_wakes_or_is_short_fails(self):
+        with self.assertRaises(ReadoutError):
+            model.power_down(self.sleep_table([1e-9] * 5, wake=[1e-6]))
+        table = {name: values[:2001] for name, values in self.sleep_table([1e-9] * 5).items()}
+        with self.assertRaises(ReadoutError):
+            model.power_down(table)
+
+    def burst_table(self):
+        # en from 1.25 to 3.75 us, rdr strobes every 0.5 us from 2.05 us, vddl charge at 2 uA in the burst
+        time = self.TIME
+        rdr = [edge for k in range(3) for edge in (2.05e-6 + 0.5e-6 * k, 2.55e-6 + 0.5e-6 * k - 0.1e-6)]
+        charge = [2e-6 * (min(max(t, 1.25e-6), 3.75e-6) - 1.25e-6) + 1e-9 * t for t in time]
+        return {"time": time, "vddl": [1.8] * len(time), "en": step(time, [1.25e-6, 3.75e-6]),
+                "rdr": step(time, rdr), "vddl_charge": charge, "wake_req": step(time, [1.0e-6, 2.0e-6]),
+                "out": [0.25 if t < 1.25e-6 else 2.2 for t in time], "vrdrl": [2.2] * len(time)}
+
+    def test_burst_edges_and_vddl(self):
+        table = self.burst_table()
+        rise, first, fall, period = model.burst_edges(table, 1.8)
+        self.assertAlmostEqual(rise, 1.25e-6, delta=1e-9)
+        self.assertAlmostEqual(first, 2.05e-6, delta=1e-9)
+        self.assertAlmostEqual(fall, 3.75e-6, delta=1e-9)
+        self.assertAlmostEqual(period, 0.5e-6, delta=1e-9)
+        self.assertAlmostEqual(model.burst_mean_of_charge(table, 1.8), 2.001e-6, delta=1e-9)
+        self.assertAlmostEqual(model.idle_level(table, 1.8), 0.25, delta=1e-9)
+
+    def test_burst_without_strobes_fails(self):
+        table = self.burst_table()
+        table["rdr"] = [0.0] * len(self.TIME)
+        with self.assertRaises(ReadoutError):
+            model.burst_edges(table, 1.8)
+        table = self.burst_table()
+        table["en"] = step(self.TIME, [1.25e-6])
+        with self.assertRaises(ReadoutError):
+            model.burst_mean_of_charge(table, 1.8)
+
+    def logic_table(self, row_current=6e-6, strobes=(2.05e-6, 2.55e-6)):
+        # sleep at 3 uA, 4 uA from en to the first rdr, then the row current
+        time = self.TIME
+        current = [3e-6 if t < 1.25e-6 else 4e-6 if t < strobes[0] else row_current for t in time]
+        return {"time": time, "vddl": [1.8] * len(time), "rst_n": step(time, [0.3e-6]),
+                "wake_req": step(time, [1.0e-6, 2.0e-6]), "en": step(time, [1.25e-6]),
+                "rdr": step(time, [strobes[0], strobes[0] + 0.2e-6, strobes[1], strobes[1] + 0.2e-6]),
+                "ilogic": current}
+
+    def test_logic_weights_the_row_over_the_burst(self):
+        # 0.8 us at 4 uA and 9.2 us at 6 uA over a 10 us burst
+        sleep, active = model.logic_currents(self.logic_table(), (1.25e-6, 2.05e-6, 11.25e-6, 0.5e-6))
+        self.assertAlmostEqual(sleep, 3e-6, delta=1e-12)
+        self.assertAlmostEqual(active, (0.8 * 4 + 9.2 * 6) / 10 * 1e-6, delta=1e-9)
+        # a larger row current must raise the burst mean, so the weights are not swapped
+        _, brighter = model.logic_currents(self.logic_table(8e-6), (1.25e-6, 2.05e-6, 11.25e-6, 0.5e-6))
+        self.assertGreater(brighter - active, 1.8e-6)
+
+    def test_logic_out_of_step_with_the_column_fails(self):
+        with self.assertRaises(ReadoutError):
+            model.logic_currents(self.logic_table(), (1.25e-6, 2.15e-6, 11.25e-6, 0.5e-6))
+        with self.assertRaises(ReadoutError):
+            model.logic_currents(self.logic_table(), (1.25e-6, 2.05e-6, 11.25e-6, 0.6e-6))
+        with self.assertRaises(ReadoutError):
+            model.logic_currents(self.logic_table(strobes=(2.05e-6, 5e-6)), (1.25e-6, 2.05e-6, 11.25e-6, 0.5e-6))
+
+    def clamp_table(self, offsets):
+        time = [k * 1e-9 for k in range(40001)]
+        rises = [1e-6 + 2e-6 * k for k in range(16)]
+        out = [2.2 + next((o for r, o in zip(rises, offsets) if r <= t <= r + 0.5e-6), -1.0) for t in time]
+        return {"time": time, "vddl": [1.8] * len(time), "out": out, "vrdrl": [2.2] * len(time),
+                "rdr": step(time, [edge for r in rises for edge in (r, r + 0.5e-6)])}
+
+    def test_clamp_offset_is_the_worst_row_either_order(self):
+        offsets = [0.0002] * 16
+        offsets[3] = -0.003
+        offsets[12] = 0.001
+        self.assertAlmostEqual(model.clamp_offset(self.clamp_table(offsets), 1.8), 0.003, delta=1e-9)
+        self.assertAlmostEqual(model.clamp_offset(self.clamp_table(offsets[::-1]), 1.8), 0.003, delta=1e-9)
+
+    def test_clamp_offset_needs_every_row(self):
+        table = self.clamp_table([0.0] * 16)
+        table["rdr"] = [0.0 if t > 20e-6 else v for t, v in zip(table["time"], table["rdr"])]
+        with self.assertRaises(ReadoutError):
+            model.clamp_offset(table, 1.8)
+
+
+class LogicDeck(unittest.TestCase):
+    def test_assemble_logic_names_the_cell_and_library(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "header.spice").write_text("* tt\n.param vddl=1.8\n")
+            (folder / "cells.spice").write_text("* cells\n")
+            (folder / "gates.sp").write_text(".subckt sequencer_routed a b\n.ends\n")
+            text = model.assemble_logic(model.LOGIC_DECK, folder / "header.spice", folder / "gates.sp",
+                                        "sequencer_routed", folder / "cells.spice", model.ROOT)
+            lines = text.splitlines()
+            self.assertEqual(lines[1:4], [f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}",
+                                          f".include {folder / 'gates.sp'}"])
+            self.assertNotIn("$SEQUENCER", text)
+            self.assertRegex(text, r"(?m)^Xseq .* vddl 0 sequencer_routed$")
+            with self.assertRaises(ReadoutError):
+                model.assemble_logic(model.LOGIC_DECK, folder / "header.spice", folder / "gates.sp",
+                                     "sequencer_gates", folder / "cells.spice", model.ROOT)
+            with self.assertRaises(ReadoutError):
+                model.assemble_logic(model.LOGIC_DECK, folder / "header.spice", folder / "gates.sp",
+                                     "sequencer_routed", folder / "missing.spice", model.ROOT)
+
+    def test_logic_deck_leaves_the_header_supply(self):
+        self.assertFalse(model.parameter_names(model.LOGIC_DECK.read_text().splitlines()) & {"vdd", "vddl"})
 
 
 class FlatReferences(unittest.TestCase):

@@ -538,3 +538,61 @@ class FixedPattern(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Macro(unittest.TestCase):
+    """The macro bench: rows 0 and 1, the wake time and the vddl current before and after busy rises."""
+
+    @staticmethod
+    def table(levels, sleep=80e-9, awake=4e-6):
+        """A burst() table with the vddl branch current of ngspice (negative while the supply sources),
+        sleep before busy rises and awake after."""
+        table = with_sense_nodes(burst(levels))
+        table["vddl#branch"] = [-(awake if busy > 0.9 else sleep) for busy in table["busy"]]
+        return table
+
+    def test_known_answer(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "macro.dat", self.table([0.30, 0.75]))
+            figures = dict(readout.macro_bench(Path(folder)))
+        self.assertAlmostEqual(figures["swing_mv"], -450, delta=0.01)
+        # burst() puts row 0's valid rise 0.6 us into the first period, which starts 0.3 us after the request
+        self.assertAlmostEqual(figures["first_valid_us"], 0.9, delta=0.01)
+        self.assertAlmostEqual(figures["sleep_vddl_na"], 80, delta=0.01)
+        # busy is high from 0.4 to 4.1 us, and the run ends 1 us later, asleep again
+        self.assertAlmostEqual(figures["wake_vddl_ua"], (3.7 * 4 + 1.0 * 0.08) / 4.7, delta=0.01)
+        self.assertAlmostEqual(figures["start_drift_mv"], 0.0, delta=1e-9)
+
+    def test_rows_in_either_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "macro.dat", self.table([0.75, 0.30]))
+            figures = dict(readout.macro_bench(Path(folder)))
+        self.assertAlmostEqual(figures["swing_mv"], 450, delta=0.01)
+
+    def test_third_window_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "macro.dat", self.table([0.30, 0.75, 0.5]))
+            with self.assertRaises(readout.ReadoutError):
+                readout.macro_bench(Path(folder))
+
+    def test_missing_supply_column_fails(self):
+        table = self.table([0.30, 0.75])
+        del table["vddl#branch"]
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "macro.dat", table)
+            with self.assertRaises(readout.ReadoutError):
+                readout.macro_bench(Path(folder))
+
+    def test_whole_burst(self):
+        levels = [0.30, 0.75] + [0.40 + 0.02 * row for row in range(14)]
+        table = self.table(levels, awake=5e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "macro_burst.dat", table)
+            figures = dict(readout.macro_burst_bench(Path(folder)))
+        self.assertEqual(figures["ramp_in_order"], 1)
+        self.assertAlmostEqual(figures["burst_vddl_ua"], 5, delta=0.01)
+        levels[2:] = reversed(levels[2:])
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "macro_burst.dat", self.table(levels))
+            figures = dict(readout.macro_burst_bench(Path(folder)))
+        self.assertEqual(figures["ramp_in_order"], 14)

@@ -13,33 +13,42 @@ module reset_tb;
   real  iph[16];
   real  vrdrl = 2.2;
   real  out;
-  real  idd;
+  real  vrst = 4.5;
+  real  vrdrh = 5.0;
+  supply1 vdd, vddl;
+  supply0 vss;
   logic valid;
   logic busy;
 
   int unknowns = 0;
 
-  always #50 clk = ~clk;
+  logic clock_runs = 1'b1;
+
+  always #50 clk = clock_runs ? ~clk : 1'b0;
 
   // The toggle period is not a multiple of the clock's, so the request changes at many clock phases.
   always #37 if (toggling) wake_req = !wake_req;
 
   burstpixelcolumn dut (
+      .vdd     (vdd),
+      .vss     (vss),
+      .vddl    (vddl),
+      .vrst    (vrst),
+      .vrdrh   (vrdrh),
+      .vrdrl   (vrdrl),
+      .pd      (iph),
+      .out     (out),
       .clk     (clk),
       .rst_n   (rst_n),
       .wake_req(wake_req),
-      .iph     (iph),
-      .vrdrl   (vrdrl),
-      .out     (out),
       .valid   (valid),
-      .busy    (busy),
-      .idd     (idd)
+      .busy    (busy)
   );
 
   initial for (int row = 0; row < 16; row++) iph[row] = 1.0e-12 * 10.0 ** (0.4 * row);
 
   // Samples
-  // Every output is read 1 ns after each clock edge and after each change of rst_n.
+  // Every output is read 1 ns after each clock edge and after each change of rst_n or wake_req.
   function automatic int unknown_bits(input logic [27:0] bits);
     int count = 0;
     for (int k = 0; k < $bits(bits); k++) if (bits[k] !== 1'b0 && bits[k] !== 1'b1) count++;
@@ -64,6 +73,8 @@ module reset_tb;
   always @(clk) #1 sample();
 
   always @(rst_n) #1 sample();
+
+  always @(wake_req) #1 sample();
 
   // Stimulus
   task automatic cycles(input int count);
@@ -120,6 +131,15 @@ module reset_tb;
     wake_req = 1'b1;
     cycles(4);
     wake_req = 1'b0;
+    cycles(BurstCycles + 10);
+
+    // Reset asserted and released with the clock stopped, a request before it restarts
+    clock_runs = 1'b0;
+    #200 rst_n = 1'b0;
+    #200 rst_n = 1'b1;
+    #130 wake_req = 1'b1;
+    #40 wake_req = 1'b0;
+    #300 clock_runs = 1'b1;
     cycles(BurstCycles + 10);
 
     $display("reset_unknowns = %0d", unknowns);

@@ -32,24 +32,35 @@ module sequencer_tb;
   real  iph[16];
   real  vrdrl;
   real  out;
-  real  idd;
+  real  vrst = 4.5;
+  real  vrdrh = 5.0;
+  supply1 vdd, vddl;
+  supply0 vss;
   logic valid;
   logic busy;
 
   int failures = 0;
 
-  always #50 clk = ~clk;
+  // The clock can be stopped at either level and restarts on the same 50 ns grid.
+  logic clock_runs = 1'b1;
+  logic clock_stop_level = 1'b0;
+
+  always #50 clk = clock_runs ? ~clk : clock_stop_level;
 
   burstpixelcolumn dut (
+      .vdd     (vdd),
+      .vss     (vss),
+      .vddl    (vddl),
+      .vrst    (vrst),
+      .vrdrh   (vrdrh),
+      .vrdrl   (vrdrl),
+      .pd      (iph),
+      .out     (out),
       .clk     (clk),
       .rst_n   (rst_n),
       .wake_req(wake_req),
-      .iph     (iph),
-      .vrdrl   (vrdrl),
-      .out     (out),
       .valid   (valid),
-      .busy    (busy),
-      .idd     (idd)
+      .busy    (busy)
   );
 
   // Sequencer outputs, en first and busy last
@@ -108,28 +119,32 @@ module sequencer_tb;
     return {1'b1, sel, rdr, s1, s2, rs, rr, rz, cl, valid, 1'b1};
   endfunction
 
-  // Reference synchroniser and burst count
-  // We keep this apart from the RTL on purpose. It has its own synchroniser and edge flop and counts
-  // cycles from the start of the burst, and expected() decodes the count with the table's numbers.
-  logic reference_meta, reference_sync, reference_seen;
+  // Reference request, synchroniser and burst count
+  // We keep this apart from the RTL on purpose. It catches a rising edge of the request outside a
+  // burst and after reset, passes it through its own synchroniser and counts cycles from the start
+  // of the burst, and expected() decodes the count with the table's numbers.
+  logic reference_caught = 1'b0;
+  logic reference_meta, reference_sync;
   logic reference_awake;
   int   reference_cycle;
 
+  always @(posedge wake_req) if (rst_n === 1'b1 && !reference_awake) reference_caught = 1'b1;
+
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {reference_meta, reference_sync, reference_seen, reference_awake} = '0;
+      {reference_caught, reference_meta, reference_sync, reference_awake} = '0;
       reference_cycle = 0;
     end else begin
       if (reference_awake) begin
         reference_cycle++;
         if (reference_cycle == BurstCycles) reference_awake = 1'b0;
-      end else if (reference_sync && !reference_seen) begin
+      end else if (reference_sync) begin
         reference_awake = 1'b1;
         reference_cycle = 0;
+        reference_caught = 1'b0;
       end
-      reference_seen = reference_sync;
       reference_sync = reference_meta;
-      reference_meta = wake_req;
+      reference_meta = reference_caught;
     end
   end
 
@@ -157,6 +172,24 @@ module sequencer_tb;
 
   // Every output falls as soon as reset is asserted.
   always @(negedge rst_n) #1 compare('0, "1 ns after reset");
+
+  // With the clock stopped there are no clock edges to compare on, so every output is read each 10 ns.
+  always #10 if (!clock_runs && !reference_awake) compare('0, "clock stopped");
+
+  // Gated clock
+  // An edge is allowed only in a burst or with a request caught. The permission is taken at the
+  // falling edge before, so that it does not race the reference at the rising edge.
+  logic clock_allowed = 1'b0;
+  logic forcing_edges = 1'b0;
+
+  always @(negedge clk or posedge reference_caught or negedge rst_n)
+    clock_allowed = rst_n === 1'b1 && (reference_awake || reference_caught);
+
+  always @(posedge dut.sequencer.clk_gated)
+    if (!clock_allowed && !forcing_edges) begin
+      $display("gated clock edge in sleep at %t", $realtime);
+      failures++;
+    end
 
   // Corrected samples
   // The sample is taken on the last falling clock edge inside the window, half a cycle before
@@ -238,6 +271,37 @@ module sequencer_tb;
     for (int row = 0; row < Rows; row++) iph[row] = 1.0e-12 * 10.0 ** (0.4 * steps[row]);
   endtask
 
+  // Requests with the clock stopped
+  // A pulse shorter than a cycle comes and goes while clk is stopped, and the burst must start on
+  // the third rising edge after the clock restarts, as the reference has it.
+  task automatic stopped_request(input logic level);
+    clock_stop_level = level;
+    clock_runs = 1'b0;
+    #430;
+    wake_req = 1'b1;
+    #30;
+    wake_req = 1'b0;
+    #410;
+    clock_runs = 1'b1;
+    cycles(BurstCycles + 20);
+  endtask
+
+  // Extra edges on the gated clock in sleep
+  // Short pulses forced onto the gated clock stand for a runt from the gate's latch. With no
+  // request caught they must leave every output at 0 and start nothing.
+  task automatic forced_edges();
+    forcing_edges = 1'b1;
+    repeat (3) begin
+      #17;
+      force dut.sequencer.clk_gated = 1'b1;
+      #3;
+      release dut.sequencer.clk_gated;
+      #1;
+      compare('0, "after a forced gated-clock edge");
+    end
+    forcing_edges = 1'b0;
+  endtask
+
   int first;
 
   initial begin
@@ -279,6 +343,35 @@ module sequencer_tb;
     request();
     cycles(BurstCycles);
     expect_bursts(first, 1, "a burst with two more requests");
+
+    // Requests with the clock stopped low and high
+    first = bursts;
+    stopped_request(1'b0);
+    stopped_request(1'b1);
+    expect_bursts(first, 2, "two requests with the clock stopped");
+
+    // A request raised in row 14 and held past the end of the burst
+    first = bursts;
+    request();
+    cycles(SettleCycles + 14 * RowCycles);
+    wake_req = 1'b1;
+    cycles(3 * RowCycles + 20);
+    wake_req = 1'b0;
+    cycles(20);
+    expect_bursts(first, 1, "a request raised in the burst and held past its end");
+
+    // Forced gated-clock edges in sleep, with the clock running and stopped
+    first = bursts;
+    cycles(5);
+    forced_edges();
+    cycles(5);
+    clock_runs = 1'b0;
+    #200;
+    forced_edges();
+    #200;
+    clock_runs = 1'b1;
+    cycles(30);
+    expect_bursts(first, 0, "forced gated-clock edges in sleep");
 
     // Reset in row 8, between clock edges, then a full burst
     steps = '{15, 14, 13, 12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0};

@@ -1,0 +1,13 @@
+* burstpixelcolumn macro burst: the extracted macro through one whole burst and back to sleep
+.include macro_fixture.sp
+.param vdd=5 vddl=1.8 vrst=4.5 vrdrl=2.2 twake=1u
+
+.control
+set wr_vecnames
+set wr_singlescale
+save out valid busy wake_req vrdrl vddl vddl#branch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+tran 5n 34u
+linearize out valid busy wake_req vrdrl vddl vddl#branch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+wrdata macro_burst.dat out valid busy wake_req vrdrl vddl vddl#branch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+.endc
+.end
