@@ -163,7 +163,8 @@ doc/core.png doc/column.png doc/burstpixelcolumn.png: doc/%.png: $(BUILD)/gds/%.
 
 clean:
 	rm -rf $(BUILD)/vlnggen $(SHIM) $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_gates.* \
-		$(BUILD)/sequencer_synth.log $(BUILD)/gds $(BUILD)/flow $(BUILD)/logic
+		$(BUILD)/sequencer_routed.* $(BUILD)/sequencer_synth.log $(BUILD)/gds $(BUILD)/flow \
+		$(BUILD)/logic $(VIEWS) $(BUILD)/extracted $(BUILD)/chip_top
 
 # Benches through sign-off, one bench at one corner
 CONFIG := signoff/burstpixelcolumn.toml

@@ -2,9 +2,11 @@
 * vddl and the other corner parameters come from the corner's header alone
 .param twake=1u
 * The sequencer's kit cells switch within a tenth of a nanosecond of each other. With the default
-* truncation-error tolerance the solver steps across a clock edge and the flip-flops' outputs at
-* once, and some flip-flops then take their new input, so trtol is tightened to resolve the tree.
-.option klu trtol=1
+* truncation-error tolerance, or with trtol=1 and the trapezoidal rule at ff_hot, the solver takes
+* 0.1 to 0.2 ns steps across a gated-clock edge and a flip-flop's output flips on its falling edge,
+* so the counter skips a cycle. Gear integration with trtol=1 steps through those edges correctly
+* (design notes).
+.option klu trtol=1 method=gear
 
 Vddl vddl 0 {vddl}
 

@@ -108,6 +108,15 @@ def settling_time(time, values, reference, start, reference_start, stop, band):
     return t0 + (e0 - edge) / (e0 - e1) * (t1 - t0) - start
 
 
+def mean_from_charge(time, charge, start, stop):
+    """Mean current from start to stop, from the waveform of its running charge integral. The deck
+    integrates the current on ngspice's own time points before it resamples, because the sequencer's
+    clock-edge spikes are a few nanoseconds wide and a resampled current would miss most of them."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ReadoutError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    return (value_at(time, charge, stop) - value_at(time, charge, start)) / (stop - start)
+
+
 def mean_between(time, values, start, stop):
     """Time average of the waveform from start to stop, by the trapezoid rule."""
     if not time[0] <= start < stop <= time[-1]:
@@ -416,8 +425,7 @@ def macro_reads(table, high, windows):
     busy = crossings(time, column(table, "busy"), high / 2, True)
     if len(wake) != 1 or len(busy) != 1:
         raise ReadoutError(f"wake_req rises {len(wake)} times and busy {len(busy)} times, not once each")
-    supply = column(table, "vddl#branch")
-    sleep = mean_between(time, supply, QUIET_START, wake[0] - 10e-9)
+    sleep = mean_from_charge(time, column(table, "qvddl"), QUIET_START, wake[0] - 10e-9)
     figures = [("swing_mv", 1000 * (rows[0]["corrected"] - rows[1]["corrected"])),
                ("first_valid_us", 1e6 * (rows[0]["rise"] - wake[0])),
                ("sleep_vddl_na", 1e9 * abs(sleep)),
@@ -431,7 +439,7 @@ def macro_bench(folder):
     high = logic_level(table)
     time = column(table, "time")
     _, busy, figures = macro_reads(table, high, 2)
-    figures.append(("wake_vddl_ua", 1e6 * abs(mean_between(time, column(table, "vddl#branch"), busy, time[-1]))))
+    figures.append(("wake_vddl_ua", 1e6 * abs(mean_from_charge(time, column(table, "qvddl"), busy, time[-1]))))
     return figures
 
 
@@ -446,7 +454,7 @@ def macro_burst_bench(folder):
         raise ReadoutError(f"busy falls {len(falls)} times after its rise")
     corrected = [row["corrected"] for row in rows]
     ramp = corrected[2:]
-    figures += [("burst_vddl_ua", 1e6 * abs(mean_between(time, column(table, "vddl#branch"), busy, falls[0]))),
+    figures += [("burst_vddl_ua", 1e6 * abs(mean_from_charge(time, column(table, "qvddl"), busy, falls[0]))),
                 ("ramp_in_order", 1 + sum(now <= before - 2e-3 for before, now in zip(ramp, ramp[1:])))]
     return figures
 

@@ -545,10 +545,14 @@ class Macro(unittest.TestCase):
 
     @staticmethod
     def table(levels, sleep=80e-9, awake=4e-6):
-        """A burst() table with the vddl branch current of ngspice (negative while the supply sources),
-        sleep before busy rises and awake after."""
+        """A burst() table with the running integral of ngspice's vddl branch current (negative while
+        the supply sources), sleep before busy rises and awake after."""
         table = with_sense_nodes(burst(levels))
-        table["vddl#branch"] = [-(awake if busy > 0.9 else sleep) for busy in table["busy"]]
+        current = [-(awake if busy > 0.9 else sleep) for busy in table["busy"]]
+        time, charge = table["time"], [0.0]
+        for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]):
+            charge.append(charge[-1] + (t1 - t0) * (i0 + i1) / 2)
+        table["qvddl"] = charge
         return table
 
     def test_known_answer(self):
@@ -562,6 +566,17 @@ class Macro(unittest.TestCase):
         # busy is high from 0.4 to 4.1 us, and the run ends 1 us later, asleep again
         self.assertAlmostEqual(figures["wake_vddl_ua"], (3.7 * 4 + 1.0 * 0.08) / 4.7, delta=0.01)
         self.assertAlmostEqual(figures["start_drift_mv"], 0.0, delta=1e-9)
+
+    def test_mean_from_charge(self):
+        # 2 nC by 1 us, then 1 nC more by 3 us: 2 mA over the first window, 0.5 mA over the second
+        time, charge = [0.0, 1e-6, 3e-6], [0.0, 2e-9, 3e-9]
+        self.assertAlmostEqual(readout.mean_from_charge(time, charge, 0.0, 1e-6), 2e-3, delta=1e-12)
+        self.assertAlmostEqual(readout.mean_from_charge(time, charge, 1e-6, 3e-6), 0.5e-3, delta=1e-12)
+        self.assertAlmostEqual(readout.mean_from_charge(time, charge, 0.5e-6, 2e-6), 1.5e-9 / 1.5e-6, delta=1e-12)
+        with self.assertRaises(readout.ReadoutError):
+            readout.mean_from_charge(time, charge, 1e-6, 4e-6)
+        with self.assertRaises(readout.ReadoutError):
+            readout.mean_from_charge(time, charge, 2e-6, 1e-6)
 
     def test_rows_in_either_order(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -577,7 +592,7 @@ class Macro(unittest.TestCase):
 
     def test_missing_supply_column_fails(self):
         table = self.table([0.30, 0.75])
-        del table["vddl#branch"]
+        del table["qvddl"]
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "macro.dat", table)
             with self.assertRaises(readout.ReadoutError):
