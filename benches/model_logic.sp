@@ -55,7 +55,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save vddl rst_n wake_req en rdr vddl#branch
-tran 1n 6u
+tran 5n 6u
 let ilogic = -i(vddl)
 wrdata model_logic.dat vddl rst_n wake_req en rdr ilogic
 .endc

@@ -12,7 +12,7 @@
 .include ../cells/core.sp
 .include ../cells/column.sp
 .include ../cells/burstpixelcolumn.sp
-.param vdd=5.5 vddl=1.98 vrst=4.5 vrdrl=2.2 clock_runs=0
+.param vdd=5.5 vddl=1.98 vrst=4.5 vrdrl=2.2 clock_runs=0 clock_edge=0.2n
 * The sequencer's kit cells switch within a tenth of a nanosecond of each other. With the default
 * truncation-error tolerance, or with trtol=1 and the trapezoidal rule at ff_hot, the solver takes
 * 0.1 to 0.2 ns steps across a gated-clock edge and a flip-flop's output flips on its falling edge,
@@ -28,7 +28,9 @@ Vrdrh vrdrh 0 {vdd}
 Vrdrl vrdrl 0 {vrdrl}
 
 * clock stopped low (the second run lets it run), reset released at 0.5 us, no request
-Vclk clk_src 0 PULSE(0 {vddl*clock_runs} 50n 2n 2n 48n 100n)
+* clk's edges: 0.2 ns as from a buf_2 of the chip's clock tree (the driving cell of the sequencer's
+* constraints), or 2 ns for a slow clock net, through which the clock gate's input stage conducts
+Vclk clk_src 0 PULSE(0 {vddl*clock_runs} 50n {clock_edge} {clock_edge} {50n-clock_edge} 100n)
 Rclk clk_src clk 100
 Vrst_n rst_src 0 PWL(0 0 0.5u 0 0.502u {vddl})
 Rrst_n rst_src rst_n 100
@@ -97,5 +99,19 @@ let sleep_clock_vddl_na = 1e9*abs(clock_vddl)
 let sleep_clock_current_na = 1e9 * (abs(clock_vdd) + abs(clock_vddl) + abs(clock_vrst) + abs(clock_vrdrh) + abs(clock_vrdrl))
 print sleep_clock_vddl_na
 print sleep_clock_current_na
+
+* and with 2 ns clock edges
+alterparam clock_edge=2n
+reset
+tran 5n 4u
+meas tran slow_vdd avg i(vdd) from=3u to=4u
+meas tran slow_vddl avg i(vddl) from=3u to=4u
+meas tran slow_vrst avg i(vrst) from=3u to=4u
+meas tran slow_vrdrh avg i(vrdrh) from=3u to=4u
+meas tran slow_vrdrl avg i(vrdrl) from=3u to=4u
+let sleep_slow_clock_vddl_na = 1e9*abs(slow_vddl)
+let sleep_slow_clock_current_na = 1e9 * (abs(slow_vdd) + abs(slow_vddl) + abs(slow_vrst) + abs(slow_vrdrh) + abs(slow_vrdrl))
+print sleep_slow_clock_vddl_na
+print sleep_slow_clock_current_na
 .endc
 .end
