@@ -71,23 +71,40 @@ module sequencer (
   // except wake_meta already holds its next state, so such an edge can only move
   // the request into the synchroniser. Synthesis and the flow get the kit's
   // latch-based gate, and simulators the same latch and AND written out.
+  //
+  // In sleep the gate's own latch and clock inverter would still switch on every
+  // edge of clk, about 170 nA at 10 MHz at the fast hot corner. An OR in front
+  // holds the gate's clock input high while the enable is low, so that only one
+  // input of the OR sees clk. The enable rises at any phase of clk, which can
+  // only shorten a low phase of clk_held (the argument above covers it), and
+  // falls on a gated edge while clk is high, where the OR's output is already
+  // high. The gate's latch then keeps the enable it held, and clk_gated stays
+  // high until the next request lets clk_held fall again.
   logic clock_enable;
-  wire  clk_gated;
+  wire  clk_held, clk_gated;
 
   assign clock_enable = wake_caught || busy;
 
 `ifdef SYNTHESIS
+  sky130_fd_sc_hd__or2b_1 clock_hold (
+      .A  (clk),
+      .B_N(clock_enable),
+      .X  (clk_held)
+  );
+
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
-      .CLK (clk),
+      .CLK (clk_held),
       .GATE(clock_enable),
       .GCLK(clk_gated)
   );
 `else
   logic enable_latched;
 
-  always_latch if (!clk) enable_latched = clock_enable;
+  assign clk_held = clk || !clock_enable;
 
-  assign clk_gated = clk && enable_latched;
+  always_latch if (!clk_held) enable_latched = clock_enable;
+
+  assign clk_gated = clk_held && enable_latched;
 `endif
 
   // Request synchroniser

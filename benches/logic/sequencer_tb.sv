@@ -178,7 +178,9 @@ module sequencer_tb;
 
   // Gated clock
   // An edge is allowed only in a burst or with a request caught. The permission is taken at the
-  // falling edge before, so that it does not race the reference at the rising edge.
+  // falling edge before, so that it does not race the reference at the rising edge. A reset that
+  // clears busy while clk is low raises the gated clock at once, which every flop, held in reset,
+  // ignores, so an edge while rst_n is low is allowed.
   logic clock_allowed = 1'b0;
   logic forcing_edges = 1'b0;
 
@@ -186,7 +188,7 @@ module sequencer_tb;
     clock_allowed = rst_n === 1'b1 && (reference_awake || reference_caught);
 
   always @(posedge dut.sequencer.clk_gated)
-    if (!clock_allowed && !forcing_edges) begin
+    if (!clock_allowed && !forcing_edges && rst_n !== 1'b0) begin
       $display("gated clock edge in sleep at %t", $realtime);
       failures++;
     end
@@ -287,12 +289,16 @@ module sequencer_tb;
   endtask
 
   // Extra edges on the gated clock in sleep
-  // Short pulses forced onto the gated clock stand for a runt from the gate's latch. With no
-  // request caught they must leave every output at 0 and start nothing.
+  // Short pulses forced onto the gated clock stand for a runt from the gate's latch. The gated
+  // clock rests low or high in sleep, so each pulse is forced low and then high, which gives one
+  // rising edge from either level. With no request caught they must leave every output at 0 and
+  // start nothing.
   task automatic forced_edges();
     forcing_edges = 1'b1;
     repeat (3) begin
-      #17;
+      #14;
+      force dut.sequencer.clk_gated = 1'b0;
+      #3;
       force dut.sequencer.clk_gated = 1'b1;
       #3;
       release dut.sequencer.clk_gated;
