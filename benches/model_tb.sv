@@ -9,7 +9,9 @@ module model_tb;
   real  pd[16];
   real  out;
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  // rst_n starts unknown and falls at time 0: the sequencer's flip-flops reset on that edge, and in
+  // sleep their clock is held, so a reset that never falls would leave them unknown
+  logic rst_n;
   logic wake_req = 1'b0;
   logic valid, busy;
 
@@ -27,6 +29,7 @@ module model_tb;
     int   file, count;
     real  value;
 
+    rst_n = 1'b0;
     file = $fopen("model_stimulus.txt", "r");
     if (file == 0) $fatal(1, "model_tb: no model_stimulus.txt");
     count = $fscanf(file, "%f", value);

@@ -17,47 +17,82 @@ column (``model/burstpixelcolumn.sv``) serves chip-level simulation.
 Pins
 ----
 
+The macro is one cell, ``burstpixelcolumn``, 149.8 um wide and 558.8 um tall (83 722 um2). Every pin
+is a label on metal at the outline's edge, under the name that ``cells/burstpixelcolumn.sp`` gives it.
+Positions are the label's, from the macro's lower-left corner, read from the built GDS.
+
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Level
+     - Layer, side
+     - Position (um)
      - Use
+   * - vrdrl, vrst, vrdrh, vddl, vdd, vss
+     - see below
+     - met3, top
+     - x 41.83, 43.33, 44.83, 46.33, 47.83, 49.33
+     - supply bus, 0.8 um lines
    * - vdd, vss
      - 4.5 to 5.5 V, 0
-     - readout, drivers, bias
+     -
+     -
+     - readout, drivers, bias; vss also grounds the sequencer and its tap ring
    * - vddl
      - 1.62 to 1.98 V
+     -
+     -
      - sequencer and level-shifter inputs
    * - vrst
-     - 4.5 V fixed
+     - 4.5 V
+     -
+     -
      - reset gate of every pixel
    * - vrdrh
      - equal to vdd
+     -
+     -
      - RDR high level, carries the photocurrent
    * - vrdrl
-     - 2.2 V fixed
-     - RDR low level, clamp reference and OTA-input reset level
-   * - pd[15:0]
+     - 2.2 V
      -
+     -
+     - RDR low level, clamp reference and OTA-input reset level
+   * - pd[0] to pd[15]
+     -
+     - met1, right
+     - y 309.735 + 15 k for pd[k]
      - sense nodes, where the photodiodes connect
    * - clk, rst_n, wake_req
      - vddl
+     - met2, bottom
+     - x 28.25, 32.39, 36.53
      - 10 MHz clock, asynchronous reset (low), burst request
+   * - valid, busy
+     - vddl
+     - met2, bottom
+     - x 40.67, 44.81
+     - out is valid, a burst is running
    * - out
-     - 1.2 to 2.2 V
+     - 1.19 to 2.2 V
+     - met2, bottom
+     - x 125.33
      - corrected sample, read as vrdrl - out while valid is high. Driven by the class-AB out
        driver during a burst, which settles a sampling load of up to 1 pF switched on at valid's
        rise from either rail to within 1 mV in 92 ns at most. High impedance in sleep, where
        it keeps whatever its load holds.
-   * - valid, busy
-     - vddl
-     - out is valid, a burst is running
 
 vrst and vrdrl are fixed levels that do not follow vdd. vrdrl = 2.2 V lies 0.45 V below the sense
 node at 1 uA at ss_cold (2.65 V), and the column line at the reference sample stays at 0.87 V or
 more there, 0.37 V above the level down to which the column sink holds its current (swing bench,
-extracted cells, in the run named under Characteristics).
+extracted cells, in the run named under Characteristics). In the swing bench's runs of that run out
+spans @@ V (1 pA at ff_hot) to @@ V (1 uA at @@), and it returns to vrdrl between valid windows.
+
+Each RDR edge moves about 51 fC on vrst and the row's photocurrent flows out of vrdrl, so both must
+come from a low impedance. Every bench that reads the column feeds vrst and vrdrl through 1 kohm, the
+largest source impedance that this datasheet allows, and every row below is met there. The design
+review (MR6) found that through 100 kohm rows 1 to 15 read 4 to 5 mV off row 0 at 1 nA.
 
 Operating conditions
 --------------------
@@ -74,9 +109,9 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - vrst
-     - 4.5 V
+     - 4.5 V, source impedance at most 1 kohm
    * - vrdrl
-     - 2.2 V
+     - 2.2 V, source impedance at most 1 kohm
    * - clk
      - 10 MHz, the row timing below assumes it
    * - Photocurrent of a pixel
@@ -86,7 +121,7 @@ Operating conditions
    * - Interval between bursts
      - at least 5 ms where pixels sit near 1 pA (see Pixel recovery)
    * - clk in sleep
-     - stopped, for the power-down figure (see Sleep and the clock)
+     - running or stopped (see Sleep and the clock)
 
 The corners of every figure below are tt (5.0 V, 1.8 V, 25 C), ss_cold (ss, 4.5 V, 1.62 V, -20 C,
 resistors and capacitors high), ff_hot (ff, 5.5 V, 1.98 V, 85 C, resistors and capacitors low) and
@@ -95,10 +130,13 @@ ss_hot (ss, 4.5 V, 1.62 V, 85 C, resistors and capacitors high).
 Operation
 ---------
 
-A burst starts on a rising edge of wake_req, which is synchronised in two flip-flops. The request
-must stay high until busy rises, and it must be seen low again before another burst can start, so a
-request held high gives one burst and no more. en and busy rise two clock cycles after the edge is
-caught. For 20 cycles the bias and the OTA settle, and the sample capacitors are brought to the
+A burst starts on a rising edge of wake_req. The edge sets a flip-flop clocked by the request
+itself, so it is caught whether clk runs or not, and that flip-flop opens the sequencer's clock gate
+and is synchronised in two flip-flops on the gated clock. busy holds it clear, so a request held
+high gives one burst and no more, and a new burst needs a new rising edge after busy has fallen. A
+request must therefore rise after rst_n is released, because one that is already high then starts
+nothing. en and busy rise on the third clock edge after the request, counting the first edge that
+the opened gate passes. For 20 cycles the bias and the OTA settle, and the sample capacitors are brought to the
 levels that a previous row would have left on them. Cs is emptied onto the idle column line while
 Cr and the OTA input are held at vrdrl (cycles 0 to 13), rs and rr then share the two capacitors to
 about 1.1 V, near a reference level (cycles 15 and 16), and row 0 is selected from cycle 17 with s1
@@ -144,7 +182,7 @@ valid is high for three cycles (300 ns). rr stays closed until two cycles after 
 is driven from Cr through both amplifiers for the whole window, and valid falls on an edge on which
 no other strobe switches. With a sampling load of up to 1 pF switched on at valid's rise from either
 rail, out settles to 1 mV within 92 ns at every corner (swing bench), so a consumer can sample
-out anywhere from 150 ns after valid's rise to valid's falling edge. The first valid sample comes 43 cycles after the clock edge that catches the request,
+out anywhere from 150 ns after valid's rise to valid's falling edge. The first valid sample comes 43 cycles after the first clock edge that the opened gate passes,
 and each further one 18 cycles later.
 
 Characteristics
@@ -395,11 +433,32 @@ Model
 
 ``model/burstpixelcolumn.sv`` is a real-number SystemVerilog model of the macro for chip-level
 simulation. It runs in Icarus Verilog 13 (``-g2012``), and Verilator 5 reads it without error
-(``--lint-only --timing``). It holds the sequencer RTL
-itself, so every strobe and valid window is cycle-exact, and reduces the analog chain to its
-transfer. Its ports are the column's, with each row's photocurrent as a real input ``iph[0:15]``
-(A), vrdrl as a real input, out as a real output and ``idd``, the current drawn from the 5 V
-supplies, as a real output.
+(``--lint-only --timing``). It holds the sequencer RTL itself, so every strobe and valid window is
+cycle-exact, and reduces the analog chain to its transfer. Its ports are exactly the macro's pins,
+with the same directions as in the LEF and the Liberty files.
+
+.. list-table:: Model ports
+   :header-rows: 1
+
+   * - Port
+     - Type
+   * - vdd, vss, vddl
+     - ``inout wire``
+   * - vrst, vrdrh, vrdrl
+     - ``input real`` (V)
+   * - pd[0] to pd[15]
+     - ``input real pd[16]``, the photocurrent drawn from each sense node (A)
+   * - out
+     - ``output real`` (V)
+   * - clk, rst_n, wake_req
+     - ``input logic``
+   * - valid, busy
+     - ``output logic``
+
+The current that the macro draws, photocurrents excluded, is the internal real ``idd``, which a
+testbench reads by its hierarchical name. The sequencer inside resets on rst_n's falling edge, and in
+sleep its clock is held, so a testbench must let rst_n fall (from 1 or from unknown) at its start; a
+rst_n that is 0 from time zero with no edge leaves the sequencer unknown.
 
 Each row's signal sample is the sense node given by the EKV source law of M1 with its gate at vrst,
 
@@ -413,9 +472,14 @@ and out is set as rr closes to
 
     out = vrdrl - (GAIN (V_S - V_R) + VOFF).
 
-idd is IACTIVE while en is high and ISLEEP otherwise. A row sampled less than TBIAS after en rises,
-which happens only with a clock well above 10 MHz, gives a warning and outputs vrdrl. out keeps its
-last level in sleep, where the macro's out floats.
+idd is IACTIVE + IACTIVE_VDDL + ILOGIC_ACTIVE while en is high and ISLEEP + ILOGIC_SLEEP otherwise.
+A row sampled less than TBIAS after en rises, which happens only with a clock well above 10 MHz,
+gives a warning and outputs vrdrl. out follows the macro between windows: it goes to vrdrl when cl
+closes at each row's cycle 8 (and at en's rise), stays there while the clamp holds, and takes the
+next row's level when rr closes. Before the first burst it sits at VIDLE, and in sleep it keeps its
+last level, where the macro's out floats. The model leaves out two details of the transistor out,
+both read off the model bench's burst at tt: a dip of about 0.25 V for 100 ns at cycle 15 of each
+period, and a step of about 24 mV when the driver turns off after the last window.
 
 The parameters are fitted at each corner by the model bench (``make model CORNER=tt|ss|ff``, and
 ``signoff run`` at every corner), a command bench that simulates the extracted column with the
@@ -426,8 +490,13 @@ node at each fit row's signal sample, the reference line to the sense node at it
 and the chain to the corrected outputs, so the fit follows the column's own read sequence, and the
 6 mV that each dim row's sense node loses when its sel rises is in the data. TBIAS is the time from
 en until the 5 V current stays within 5 % of its level at the end of the 2 us settling period,
-IACTIVE the mean 5 V current from en rising to en falling, and ISLEEP the 5 V current about 1 us
-after en falls. The bench then runs the model in Icarus over the same burst twice, once with the
+IACTIVE the mean current of vdd, vrst, vrdrh and vrdrl from en rising to en falling, and
+IACTIVE_VDDL the level shifters' mean vddl current over the same span. ISLEEP is the column's
+power-down current from all five supplies, each counted by magnitude, in a second run of the same
+fixture that never wakes. The sequencer's vddl currents ILOGIC_ACTIVE (over a burst) and
+ILOGIC_SLEEP (clock running, gate closed) come from a short run of the routed sequencer alone on the
+kit's cells at the same corner (``benches/model_logic.sp``), whose burst timing must match the
+column's. The bench then runs the model in Icarus over the same burst twice, once with the
 parameters just fitted and once as shipped with its defaults, and prints the worst difference of
 vrdrl - out at the check rows for each.
 
@@ -475,29 +544,84 @@ Sequencer
 
 The sequencer (``rtl/sequencer.sv``) has its own self-checking testbench in Icarus around the model
 (``make logic``). It checks every output against the row table above on every cycle through a burst,
-a request held past the end of a burst, requests during a burst and a reset in the middle of one, and
-each valid window's vrdrl - out against the model's transfer for that row's photocurrent. A reset
-test drives reset with the request low, high, unknown and toggling and counts unknown outputs on
-every clock edge. Both print 0 in the run named under Characteristics.
+a request held past the end of a burst, requests during a burst, a reset in the middle of one,
+requests with the clock stopped low or high, and each valid window's vrdrl - out against the model's
+transfer for that row's photocurrent. Every edge of the gated clock outside a burst or a pending
+request counts as a failure, and pulses forced onto the gated clock in sleep must start nothing. A
+reset test drives reset with the request low, high, unknown and toggling, and with the clock
+stopped, and counts unknown outputs on every clock and request edge. Both print 0 in the run named
+under Characteristics.
 
-``flow/run.sh`` (``make flow``) takes the sequencer through OpenROAD-flow-scripts for sky130hd,
-timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a derate of
-0.95 early and 1.05 late, 10 MHz and a fifth of the period for the neighbouring logic on each port.
-The kit has no Liberty at -20 C or at 1.98 V. At 1.6 V the cells are slower cold than hot, so the
-slow view bounds the range, while the fast view stops 30 mV short of its top. The routed block has
-195 cells (39 flip-flops) besides taps and fill, a worst setup slack of 77.6 ns, a worst hold slack of
-0.159 ns and no violation after detailed routing.
+``flow/run.sh`` (``make flow``) takes the sequencer through OpenROAD-flow-scripts for sky130hd on a
+68 x 68 um die, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+with a derate of 0.95 early and 1.05 late, 10 MHz and a fifth of the period for the neighbouring
+logic on each port. The kit has no Liberty at -20 C or at 1.98 V. At 1.6 V the cells are slower cold
+than hot, so the slow view bounds the range, while the fast view stops 30 mV short of its top.
+Signals and the clock tree stay on met1 to met3, the supplies come in on met4 stripes, and the pins
+sit on met2 at the top edge (the column's strobes and sel lines) and the bottom edge (clk, rst_n,
+wake_req, valid, busy). The request flip-flop's clock is wake_req, a clock of its own, and its paths
+into the clk domain are held to 10 ns. The routed block has 215 cells with devices (39 flip-flops, the clock gate and
+the OR in front of it among them) besides taps and fill, a worst setup slack of 8.05 ns, set by that 10 ns
+bound, a worst hold slack of 0.164 ns and no violation after detailed routing. Its final netlist is built from the
+flow's results (``make routed``) and never committed.
 
 Sleep and the clock
 -------------------
 
-The sequencer sees wake_req only through its two clocked synchroniser stages, so a request is
-caught only while clk runs. The power-down figure above is taken with the clock stopped. With the
-10 MHz clock running through sleep the sequencer's gates draw 3.39 uA from vddl at tt and
-5.52 uA at ff_hot (second run of the powerdown bench, gate-level sequencer on the kit's cells, in
-the run named under Characteristics), far above the 200 nA of the power-down row. Until the macro
-gates its own clock, a chip must stop clk in sleep and start it again before it raises wake_req,
-or pay that current.
+In sleep the sequencer's clock gate (the kit's sky130_fd_sc_hd__dlclkp_1) sees no clock edge: an
+OR in front of it (sky130_fd_sc_hd__or2b_1, the only cell on clk) holds its clock input high while
+the enable is low, so clk may keep running and only that one OR input switches. The gated clock
+rests high after a burst and low after reset until the first request. The request flip-flop sees wake_req without the
+clock, and the gate opens until the burst has ended. The power-down bench measures both states on the
+extracted macro, with the routed sequencer's kit cells on transistors, dark and long after reset.
+
+.. list-table:: Sleep current, power-down bench in the run named under Characteristics (nA)
+   :header-rows: 1
+
+   * - Case
+     - Supplies counted
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - clk stopped (the specification's power-down row)
+     - all five, each by magnitude
+     - @@
+     - @@
+     - @@
+     - @@
+   * - clk running at 10 MHz, 0.2 ns edges
+     - vddl alone
+     - @@
+     - @@
+     - @@
+     - @@
+   * - clk running at 10 MHz, 0.2 ns edges
+     - all five, each by magnitude
+     - @@
+     - @@
+     - @@
+     - @@
+   * - clk running at 10 MHz, 2 ns edges
+     - all five, each by magnitude
+     - @@
+     - @@
+     - @@
+     - @@
+
+With the clock running, the sleep current is within a few nanoamperes of the clock-stopped figure
+at every corner, with either clock edge: without the OR, the gate's own latch and clock inverter
+drew about 170 nA at ff_hot with 0.2 ns edges and 330 nA with 2 ns edges (design notes).
+
+During a burst the sequencer and the level shifters draw @@ uA from vddl at tt, the mean from busy's
+rise to the end of row 1's valid window in the macro bench, with the sequencer's wiring from the
+macro's extraction (@@ uA over a whole burst in ``make macro_burst``, see the budget). The model's
+ILOGIC_ACTIVE comes from the sequencer's netlist without wiring and is about 12 uA at tt, so the
+model's idd is low by about that difference during a burst (``signoff/pending``).
+
+In power-down the bias holds its PMOS sources off, the column sink's enable switch opens the column
+line, and the sink's mirror gate (iref_sink) is left to its own diode-connected reference, which
+pulls it down as its current dies away. The sink has no separate gate pull-down.
 
 When en falls at the end of a burst the out driver turns off and out floats. In the column bench's
 ramp read (0.5 pF on out, 1 uA in row 15) out is first pulled about 32 mV toward vss for about 10 ns
@@ -539,12 +663,50 @@ at the left edge on met2, out leaves at the bottom edge and each pd is labelled 
 cell and the column pass the kit's KLayout DRC deck, Magic's full DRC and netgen LVS
 (``signoff run signoff/drawn.toml``).
 
+The macro (``layout/burstpixelcolumn.py``) places the column at its top and the routed sequencer's
+GDS from the flow 26 um below the column's bottom edge (the bias), so the 1.8 V wells keep well
+clear of the thick-oxide marker and the logic lies more than 96 um from the sampler and 228 um
+from row 0's pixel. A substrate tap ring tied to vss surrounds the sequencer 1 um from its die edge.
+The sequencer's strobe and sel outputs leave its top edge on met2 in the order of the column's
+inputs, and each runs straight up a channel of met3 lines left of the column's left edge, then
+enters the column on met2 at its input, so no wire of the sequencer's crosses the column, its sense
+nodes, Cs, Cr, Cc or the clamp node. vddl reaches the sequencer's met4 power stripes through a met5
+bar, vss its ground stripes and the tap ring through a met4 bar above it, both from the column's
+supply bus. The supplies leave at the top edge, each pd on a met1 line from its pixel to the right
+edge (1.5 fF of wiring added to the sense node), and out and the logic pins at the bottom edge. The
+macro passes both DRC decks (the rules between the 1.8 V and 5 V wells among them) and LVS against
+``cells/burstpixelcolumn.sp``, which holds the column and the flow's netlist on the kit's cells.
+
+.. image:: burstpixelcolumn.png
+
+The macro, sequencer and its tap ring at the bottom, the channel to its upper left, the column above.
+
+The chip must route nothing over the macro, on any layer. Cs, Cr and the clamp node are MIM top
+plates on met4 with nothing above them, and one 1.6 um met5 wire across Cs couples about 6 fF, so a
+1.8 V edge during the hold would move the held sample by about 11 mV. The LEF abstract
+(``build/views/burstpixelcolumn.lef``, written by ``scripts/write_lef.py`` through Magic) therefore
+covers the whole outline with obstructions on li1 and met1 to met5, leaving only each pin's shape at
+the edge, and carries the gate area of clk, rst_n and wake_req for the antenna check. The Liberty
+files (``build/views/burstpixelcolumn_slow.lib`` and ``_fast.lib``, by ``scripts/liberty.py``) take the
+timing arcs of clk, rst_n, wake_req, valid and busy from OpenSTA's timing model of the routed
+sequencer at the flow's two corners, and declare every other pin with its direction and the wiring
+capacitance that the macro's extraction gives it (about 210 fF on vrst, 199 fF on vrdrh, 154 fF
+on vrdrl, 2.3 fF on each pd and 44 fF on out), with vdd, vddl and vss as pg_pins. ``tests/test_pins.py``
+compares the pins and directions of the GDS labels, the LEF, both Liberty files and the model.
+
+The extraction holds capacitance only, with one ideal ground, so it shows the wiring's coupling and
+connectivity, and not the coupling of the sequencer's switching into the column through the
+substrate. The tap ring and the 26 um gap are there for that, and no figure here measures it.
+
 .. list-table:: Drawn cells
    :header-rows: 1
 
    * - Cell
      - Size (um)
      - Contents
+   * - burstpixelcolumn
+     - 149.8 x 558.8
+     - the column and the routed sequencer in its tap ring
    * - column
      - 108.5 x 460.7
      - everything below, with the wiring between

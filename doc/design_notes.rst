@@ -471,3 +471,88 @@ Crossing and noise runs on the drawn column
 switched on, so the swing bench gives no figure there. ``make noise`` stopped on the driver's enable
 NMOS, fully on with no current, whose thermal noise the kit gives as negative in ``.noise``. Neither
 is mended yet. Both stand in ``signoff/pending``.
+
+Kit cells that Magic's rules refuse
+-----------------------------------
+
+The first macro drawn on the routed sequencer passed the kit's KLayout deck but failed Magic's full
+rules with 54 marks of licon.8a (poly overlap of a poly contact), two at the same place in each of
+the 27 output buffers, all sky130_fd_sc_hd__clkdlybuf4s15_1, which the flow had chosen to meet hold
+on the outputs. With that cell on the flow's don't-use list the resizer picked clkdlybuf4s25_1, and
+the next macro had one mark left, in the one a2111oi_0. With both on the list the macro passes both
+decks (``signoff run signoff/drawn.toml``).
+
+A delay cell that leaks at ss
+-----------------------------
+
+Hold repair in the flow had inserted sky130_fd_sc_hd__dlygate4sd3_1. The kit's ss model gives the
+cell's 0.42 x 0.5 um high-threshold PFET a negative Dsub and Pclm, and ngspice then leaks about
+390 nA through it at ss_hot, twice the power-down limit. The cell is on the flow's don't-use list,
+and the routed sequencer alone draws 0.4 nA at ss_hot.
+
+The gated sequencer on transistors lost clock edges
+---------------------------------------------------
+
+With the clock gate in the routed sequencer, the macro bench failed at two of three corners (a
+50 ns valid window at tt, no swing at ff_hot), and the model bench's run of the sequencer alone
+found the first rdr 900 ns late at tt, although the RTL and the flow's timing were clean. Traced on
+the sequencer alone at tt: its cycle counter stalled at 17 for one edge and later fell from 7 to 0.
+The clock root and all four leaves crossed half vddl at the same instant in the saved waveform, so
+the solver had stepped across the clock edge and the flip-flops' outputs together, and some
+flip-flops took their new input. The run was right with a maximum step of 0.5 ns and wrong with
+1 ns, with or without KLU, and worse with gear integration at the default tolerance. With
+``trtol=1`` (default 7) the same run resolves the tree (root to leaf 90 ps) and counts correctly, in
+6 min for 3.6 us of the sequencer alone. The ungated routed sequencer had passed the macro bench
+before at tt with 5 ns steps, which this shows to have been luck.
+
+``trtol=1`` with the trapezoidal rule was still not enough at ff_hot: in the first whole run with
+it, the model bench's logic run put the first rdr 100 ns early there, while the other corners and
+the macro bench at every corner were right. Run again with the signoff's own ngspice settings and
+the counter's flip-flops saved, bit 0 rose at the falling edge of the clock, 2.1011 us, while its
+leaf clock was still high: the solver had taken a 0.22 ns and a 0.14 ns step across the gated
+clock's 0.2 ns fall and settled that flip-flop's slave latch on its new input, so the count went
+from 8 to 9 between two rising edges. On the same deck, gear integration with ``trtol=1`` counted
+every edge (894 s for 6 us, against 761 s with the trapezoidal rule), and so did the trapezoidal
+rule with ``reltol=1e-4`` (1131 s); gear at the default tolerance miscounted from the first cycles.
+Every deck that holds the sequencer on transistors (macro, power-down, the model bench's logic run)
+now sets ``trtol=1 method=gear``. A miscount stops the model bench, whose logic run must put the
+first rdr where the co-simulated column has it, and shows in the macro bench as a first valid window
+away from 4.35 us or a number of windows other than two, which stops its measurement.
+
+Pin access of the LEF abstract
+------------------------------
+
+A small top through the stock flow (``make chip_top``) refused the first LEF abstract of the macro
+at global routing with "no access point for pd[0]". The obstructions left only the minimum spacing
+round each pin, and because they are wider than 3 um the router applied the wide-metal spacing and
+found no room for an access wire. The pin shapes also ran far into the macro (the supply bus 236 um,
+out 171 um), so global routing aimed deep inside the blocked outline, and the GDS's origin lay
+84.33 um left of and 168.1 um below the outline's corner, so the flow's merge put the macro's layout
+off its placed outline. The LEF now declares each obstruction at its layer's minimum width
+(DESIGNRULEWIDTH), keeps each pin's metal within 2 um of its edge, and the macro's outline starts at
+the origin. The small top then routes with no violation and no shape over the macro.
+
+Sleep with the clock running
+----------------------------
+
+The sequencer as first synthesised clocked every flip-flop in sleep, and vddl drew 3.39 uA at tt and
+5.52 uA at ff_hot with the clock running (power-down bench, schematic column). The second attempt
+gates the clock with the kit's sky130_fd_sc_hd__dlclkp_1 and catches the request on a flip-flop
+clocked by wake_req, so in sleep only the clock gate sees clk. On the extracted macro with the
+sequencer on transistors and gear integration, vddl then draws 198.7 nA at ff_hot with 0.2 ns clock
+edges and 364 nA with 2 ns edges; all supplies draw 201.6 and 367 nA, of which 31.6 nA is leakage
+with the clock stopped (power-down bench at four corners, commit 8b91d5b's benches). The first runs
+with the trapezoidal rule gave 146 nA at ff_hot with 2 ns edges; the kit's Liberty puts the cell's
+clock-pin internal energy at ff, 1.95 V, 100 C near 0.084 pJ a cycle at a 1.5 ns transition, which is
+430 nA at 10 MHz, so the gear figure is the one to believe. The cell's latch and its clock inverter
+switch on every clk edge, so no clock gate of the kit does better alone.
+
+The third attempt puts the kit's sky130_fd_sc_hd__or2b_1 in front of the gate: its output is clk OR
+NOT enable, so in sleep it holds the gate's clock input high, the gate's latch stays shut and only
+the OR's own clk input switches. The enable falls on a gated edge while clk is high, where the OR's
+output is high already, so the gated clock then rests high until the next request lets it fall. A
+reset that clears busy while clk is low raises the gated clock once while every flip-flop is held in
+reset, which the logic bench now allows. With it the macro draws 33.3 nA from all supplies at ff_hot
+with 0.2 ns clock edges and 32.6 nA with 2 ns edges, against 32.4 nA with the clock stopped
+(power-down bench at four corners, commit 3206c11), and the row is
+met.

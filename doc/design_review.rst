@@ -208,16 +208,30 @@ schematics) unless stated.
    * - SB3
      - With the clock running in sleep the sequencer draws about 3.5 uA from vddl.
      - serious
-     - Open: the clock gate and a request caught without the clock belong to the hard macro's
-       build.
-     - none yet
+     - Fixed. The sequencer gates its own clock with the kit's dlclkp_1 behind an or2b_1 that
+       holds the gate's clock input high in sleep, and a flip-flop clocked by wake_req catches the
+       request without the clock and is held clear while busy is high. The logic bench checks that
+       the gated clock has no edge in sleep, that a request with the clock stopped is caught, and
+       one burst per held request. Without the OR the gate alone drew 201.6 nA at ff_hot (design
+       notes).
+     - powerdown bench on the extracted macro with 0.2 ns clock edges: ``sleep_clock_vddl_na``
+       @@ and ``sleep_clock_current_na`` @@ nA at ff_hot against 200 nA (rows ``sleep_clock_vddl``
+       and ``sleep_clock_current``, all four corners), @@ nA with 2 ns edges; clock stopped @@ nA
+       (row ``power_down``). vddl from busy's rise to the end of row 1: macro bench @@ uA at tt.
    * - SB4
      - out's stated range, vrst and vrdrl tolerance, the model's out between windows and its
        ISLEEP and idd, and the sink's gate in power-down.
      - minor
-     - Open for the hard macro's build, apart from the driver, whose NMOS gates are now held at
-       vss in power-down.
-     - none yet
+     - Fixed, apart from the sink. The datasheet gives out's range from the swing bench, vrst and
+       vrdrl at 4.5 V and 2.2 V with at most 1 kohm of source impedance, which every column bench
+       now has. The model's out goes to vrdrl when cl closes and takes the row's level when rr
+       closes, ISLEEP is the power-down state's current from a run that never wakes, and idd
+       counts vddl (level shifters and sequencer), the sequencer's part from its netlist without
+       wiring, about 11 uA below the extracted macro's at tt (``signoff/pending``). The sink keeps no gate pull-down: in
+       power-down its enable switch opens the column line and its mirror gate falls with the
+       bias's, which the datasheet states. Tolerances on vrst and vrdrl are not characterised.
+     - model bench at four corners: ``max_error_mv`` @@ mV at most against 10 mV, shipped model
+       @@ mV at tt; datasheet.
    * - SB5
      - Row 0 read 3.1 to 3.8 mV off row 15 at ss_hot, so ``row0_error`` missed 2 mV and the first
        valid sample moved to 6.15 us (wake bench at ss_hot, commit ecbc42b).
@@ -234,7 +248,8 @@ Review of the plan after the specification
 The plan for the drawn column, the hard macro and the linear-logarithmic mode was read against the
 built project. MR5 and MR7 belong to the build of repairs and are closed here. The other cases
 belong to the builds that draw the column (MR9), assemble the hard macro (MR1, MR3, MR4, MR6, MR10)
-and add the second mode (MR2, MR8), and stay open until then.
+and add the second mode (MR2, MR8). The macro's cases are closed below, and MR2 and MR8 stay open
+until the second mode is built.
 
 .. list-table::
    :header-rows: 1
@@ -264,11 +279,50 @@ and add the second mode (MR2, MR8), and stay open until then.
        bench. Its error comes from the column step coupling into Cr and from ota_in's short
        reset (design notes); both are inside the row, so neither was changed.
      - column bench: ``checker_error_mv`` 1.08 (tt), 0.62 (ss_cold), 0.76 (ff_hot) and 0.56 (ss_hot) against 2 mV (row ``checkerboard``).
-   * - MR1, MR2, MR3, MR4, MR6, MR8, MR10
+   * - MR1
+     - A LEF whose obstructions cover only the drawn shapes lets the chip route met5 over the MIM
+       top plates. One met5 wire across Cs couples about 6 fF, 11 mV for a 1.8 V edge.
+     - serious
+     - Fixed. The LEF covers the whole outline with OBS on li1 and met1 to met5 apart from the
+       pins at the edge, and the datasheet states the keep-out. No met5 shield is drawn. The run
+       with a met5 line toggled over Cs was not made.
+     - signoff's lef check in ``signoff run signoff/drawn.toml``: @@; ``scripts/write_lef.py``
+       fails unless OBS covers the outline on every layer.
+   * - MR3
+     - A transistor-level burst of the macro with the routed sequencer was estimated at 15 to 30
+       minutes single-threaded, 40 to 55 minutes of CI.
+     - serious
+     - Fixed. ``make macro_burst`` runs the whole burst outside CI. CI runs the same fixture to the
+       end of row 1's valid window, at four corners.
+     - macro bench: ``swing_mv`` @@ mV at least against 250 mV, ``first_valid_us`` @@ us against
+       5 us; whole burst @@ minutes at tt (doc/budget.rst); ``.ci/run`` @@ minutes on 8 cores.
+   * - MR4
+     - The Liberty had only the logic pins and the model's ports were not the macro's.
+     - serious
+     - Fixed. Both Liberty files declare every LEF pin, analog pins with direction and
+       capacitance and the supplies as pg_pins. The model's ports are exactly the macro's, with
+       ``pd[16]`` as real photocurrents.
+     - ``tests/test_pins.py``: GDS labels, LEF, both Liberty files and the model agree on 28 pins
+       and their directions (@@).
+   * - MR6
+     - Each RDR edge moves about 51 fC on vrst, and through 100 kohm rows 1 to 15 read 4 to 5 mV
+       off row 0 at 1 nA.
+     - minor
+     - Fixed. The datasheet allows at most 1 kohm on vrst and vrdrl, and every bench that reads
+       the column (column, wake, mc, model, macro) feeds both through 1 kohm.
+     - wake bench: ``row0_offset_mv`` @@ mV at most against 1 mV; mc bench: residual FPN @@ %
+       at most.
+   * - MR10
+     - Capacitance-only extraction with one ideal ground shows no substrate coupling, the LEF
+       needs antenna data, and the flow's netlist must be built.
+     - minor
+     - Fixed. The datasheet says what the extraction shows, the LEF carries the gate area of
+       clk, rst_n and wake_req, and ``make routed`` builds the netlist from the flow's results.
+     - lef check as for MR1; ``build/sequencer_routed.sp`` is built in every ``.ci/run``.
+   * - MR2, MR8
      - See the plan's review.
-     - serious or minor
-     - Open, for the builds named above. MR9 and the bias fault of MR5 are closed in the next
-       table.
+     - serious and minor
+     - Open, for the linear-logarithmic mode.
      - none yet
 
 Review of the repairs as built
