@@ -415,8 +415,8 @@ def column_swing_bench(folder):
 
 
 def macro_reads(table, high, windows):
-    """Rows 0 (1 pA) and 1 (1 uA) of the macro, its wake time and the vddl current of its sequencer
-    and shifters, in sleep with the clock running before the request and from busy's rise on."""
+    """Rows 0 (1 pA) and 1 (1 uA) of the macro, its wake time and busy's rise. Sleep current is the
+    power-down bench's: here the stretch before the request holds the release of reset."""
     time = column(table, "time")
     rows = samples(table, high)
     if len(rows) != windows:
@@ -425,10 +425,8 @@ def macro_reads(table, high, windows):
     busy = crossings(time, column(table, "busy"), high / 2, True)
     if len(wake) != 1 or len(busy) != 1:
         raise ReadoutError(f"wake_req rises {len(wake)} times and busy {len(busy)} times, not once each")
-    sleep = mean_from_charge(time, column(table, "qvddl"), QUIET_START, wake[0] - 10e-9)
     figures = [("swing_mv", 1000 * (rows[0]["corrected"] - rows[1]["corrected"])),
                ("first_valid_us", 1e6 * (rows[0]["rise"] - wake[0])),
-               ("sleep_vddl_na", 1e9 * abs(sleep)),
                ("start_drift_mv", 1000 * start_drift(table, high, PIXEL_NODES))]
     return rows, busy[0], figures
 

@@ -562,7 +562,6 @@ class Macro(unittest.TestCase):
         self.assertAlmostEqual(figures["swing_mv"], -450, delta=0.01)
         # burst() puts row 0's valid rise 0.6 us into the first period, which starts 0.3 us after the request
         self.assertAlmostEqual(figures["first_valid_us"], 0.9, delta=0.01)
-        self.assertAlmostEqual(figures["sleep_vddl_na"], 80, delta=0.01)
         # busy is high from 0.4 to 4.1 us, and the run ends 1 us later, asleep again
         self.assertAlmostEqual(figures["wake_vddl_ua"], (3.7 * 4 + 1.0 * 0.08) / 4.7, delta=0.01)
         self.assertAlmostEqual(figures["start_drift_mv"], 0.0, delta=1e-9)
