@@ -27,6 +27,18 @@ cell is drawn by its own file in `layout/`, and `layout/column.py` places and wi
 cell of 108.5 x 460.7 um (`doc/column.png`). Every transistor bench that holds the column simulates
 its flat extraction, with only the sequencer co-simulated as RTL.
 
+The hard macro, `burstpixelcolumn` (149.8 x 558.8 um, `doc/burstpixelcolumn.png`), adds the sequencer
+below the column: its RTL goes through the stock OpenROAD flow with its pins placed to meet the
+column, and `layout/burstpixelcolumn.py` places the flow's GDS 26 um under the column inside a
+substrate tap ring and wires its outputs up to the shifters' inputs. The sequencer gates its own
+clock in sleep with the kit's clock-gate cell, behind an OR that holds the gate's clock input in
+sleep, and catches wake_req on a flip-flop clocked by the
+request, so clk may run or stop in sleep. `make views` writes the macro's LEF abstract (obstruction
+over the whole outline on li1 to met5, pins at the edge) and its Liberty files at the slow and fast
+corners, whose timing arcs come from the routed sequencer; the model in `model/` has the same pins.
+The power-down and macro benches simulate the extracted macro with the routed sequencer's kit cells
+on transistors.
+
 ## Results
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
@@ -121,13 +133,19 @@ one corner, runs it in Icarus and prints its parameters and its errors at 3 pA, 
 and 600 nA, as fitted and as shipped), `make model_fit RUN=build/signoff/burstpixelcolumn
 SOURCE="..."` (writes `model/burstpixelcolumn_fit.svh` and the datasheet's model table from the
 model folders of a whole run), `make logic` (the sequencer's self-checking bench and reset test in Icarus),
-`make flow` (the sequencer through the stock OpenROAD flow into build/flow), `make noise` (the
+`make flow` (the sequencer through the stock OpenROAD flow into build/flow), `make routed` (the
+flow's final netlist on the kit's cells as SPICE), `make views` (the macro's LEF and Liberty files
+into build/views), `make macro` (the extracted macro with its sequencer on transistors up to the end
+of row 1's valid window, as in CI), `make macro_burst` (the same deck through a whole burst, outside
+CI, see `doc/budget.rst`), `make chip_top` (the small top that places the macro), `make noise` (the
 temporal-noise estimate, outside CI), and `make swing`, `make bias`, `make ota`, `make powerdown`
 and `make cosim_walk`. Targets that simulate transistors take `CORNER=` tt (the default), ss
 (ss_cold) or ff (ff_hot).
 
 A chip-level simulation uses `model/burstpixelcolumn.sv` with `rtl/sequencer.sv`, for example
-`iverilog -g2012 -I model model/burstpixelcolumn.sv rtl/sequencer.sv top.sv`. Its parameters default
+`iverilog -g2012 -I model model/burstpixelcolumn.sv rtl/sequencer.sv top.sv`. The model has the
+macro's pins: supplies as inout wires, vrst, vrdrh, vrdrl and the sixteen photocurrents as
+real inputs (pd[0] to pd[15] each the current that a photodiode draws), out as a real output, and clk, rst_n, wake_req, valid and busy as logic. Its parameters default
 to the tt fit in the generated `model/burstpixelcolumn_fit.svh`, which holds the fit of every corner;
 the datasheet lists them.
 
@@ -151,12 +169,12 @@ patched by the Makefile, because the shim as installed can drop the first rising
 | Folder | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit per block, with row_slice.sp, core.sp and column.sp above the leaves |
-| layout/ | one klayout.db drawing file per cell (pixel, sampler, ota, clamp, driver, column_sink, bias, level_shifter, rdr_driver), the drawing helpers in `draw.py`, the assemblies in `row_slice.py`, `core.py` and `column.py`, and `render.py`, which draws `doc/column.png` from the GDS |
+| layout/ | one klayout.db drawing file per cell (pixel, sampler, ota, clamp, driver, column_sink, bias, level_shifter, rdr_driver), the drawing helpers in `draw.py`, the assemblies in `row_slice.py`, `core.py`, `column.py` and `burstpixelcolumn.py` (the macro, with its pin list in `burstpixelcolumn_pins.tsv`), and `render.py`, which draws the PNG files in doc/ from the GDS |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | model/ | the real-number SystemVerilog model of the column and its generated fit file |
-| flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
+| flow/ | the script, configuration, pin placement, power grid and constraints that take the sequencer through the stock OpenROAD flow, and in `flow/chip_top/` a small top that places the macro from its views |
 | benches/ | ngspice decks, the co-simulation fixture, `readout.py`, which measures the column and swing benches, `model.py`, the model bench, `noise.py`, which adds up the noise estimate, the sequencer's benches in `logic/`, and `crossings.toml`, the configuration of `make crossings` |
-| scripts/ | conversion of the synthesised sequencer to a transistor-level netlist |
+| scripts/ | conversion of the synthesised and routed sequencer to a transistor-level netlist, the LEF and Liberty writers and the pin-list comparison of the views (`pins.py`) |
 | signoff/ | the column's configuration with its locked limits, the configuration of the drawn cells (drawn.toml) and the list of open items |
 | tests/ | own tests, the planted faults in tests/faults/ and the project's own test inputs in tests/cases/ |
 | doc/ | datasheet (pins, timing, characteristics), design review, budgets and design notes |
