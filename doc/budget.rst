@@ -86,11 +86,21 @@ closed, and the row figures above include it. The bias current follows the const
 sink runs at 8.0 uA at tt, 6.1 uA at ss_cold, 11.2 uA at ff_hot and 8.1 uA at ss_hot (bias bench,
 drawn bias and sink).
 
-Power-down current at ff_hot, dark, with the clock stopped and the sequencer as synthesised kit
-cells on transistors, is 18.4 nA against 200 nA (powerdown bench). The sequencer's cells take
-15.5 nA from vddl, the 5 V readout 2.7 nA from vdd, and vrdrh, vrdrl and vrst together 0.2 nA. With
-the clock running in sleep vddl draws 3.39 uA at tt and 5.52 uA at ff_hot (the same bench's second
-run).
+Power-down current at ff_hot, dark, with the clock stopped, on the extracted macro with the routed
+sequencer's kit cells on transistors, is 32.4 nA against 200 nA (powerdown bench). The sequencer's
+cells take 29.5 nA from vddl, the 5 V readout 2.7 nA from vdd, and vrdrh, vrdrl and vrst together
+0.2 nA. With the clock running at 10 MHz in sleep all supplies draw 33.3 nA at ff_hot with 0.2 ns clock
+edges and 32.6 nA with 2 ns edges (the same bench's second and third runs), because the OR in front of
+the clock gate holds the gate's input in sleep. The first routed sequencer, with no clock gate, drew
+3.39 uA from vddl at tt and 5.52 uA at ff_hot with the clock running (power-down bench on the
+schematic column, commit be4dc7c).
+
+During a burst the sequencer, with its wiring from the macro's extraction, and the level shifters
+draw 26.1 uA from vddl at tt, the mean from busy's rise to the end of row 1's valid window (macro
+bench), and @@ uA over the whole burst (``make macro_burst``, below). The sequencer's netlist without
+wiring draws 13.3 uA in the model bench's logic run at tt, so about half of the burst current goes
+into the routed wiring and the shifters' inputs. The 5 V supplies draw 63.3 uA at tt, so the macro's
+whole active current comes to about 89.4 uA; the specification's 80 uA counts the 5 V supplies.
 
 Mismatch
 --------
@@ -179,21 +189,23 @@ CI cost
 -------
 
 CI is budgeted by its count of full-burst transients, every transient of 25 us or more in the run
-folders, because one burst of the extracted column costs about a minute of CPU time and the rest is
-small beside it. Every transient runs on KLU. One ``.ci/run`` on a clean clone of commit be4dc7c
-with an empty HOME took 19 min 30 s of wall time on 8 cores and 137 CPU minutes, and held 103 of them
-(at most 105), against 117 in the run of commit 66423c1 with the column only partly extracted:
+folders, and by the transistor-level runs of the macro and its sequencer, which cost more than a
+burst of the column. Every transient runs on KLU. One ``.ci/run`` on a clean clone of commit f7e9d34
+with an empty HOME took 69 min 49 s of wall time on 8 cores and 284 CPU minutes (user and system
+time of the whole run), with 97 full-burst transients, against 19 min 30 s, 137 CPU minutes and 103
+bursts in the run of commit be4dc7c. A ninth ngspice thread (``make macro_burst``, below) shared the
+cores for the whole run, so every figure here is somewhat high. The macro bench started only after
+the mismatch set had taken the cores, 32 minutes into the run, and its 26 minutes then set the
+wall time.
 
-- mc: 72 (six samples at four corners, three photocurrents each),
-- wake: 16 (1 nA from vdd, 1 pA, the checkerboard and 1 uA from 0 V, at four corners),
-- column: 4 (the ramp read, plus the dark row's 6 us),
-- model: 4, and 1 more for the planted bias fault at tt,
-- bias: 4 (the 1 ms supply ramp, on the bias and the sink alone),
-- cosim_walk: 2 (sequencer and bridges only).
+On 2 cores this run would take about 145 minutes, over CI's 120. That is open: the first places to
+shorten are the model bench's logic run (the routed sequencer alone, about 9 minutes a corner) and
+the order of the benches, so that the macro starts first; the mismatch set only by ending its
+transients earlier, never by fewer samples.
 
 The minutes below are the time from each run's deck to its last file in its folder, summed over the
-runs of a bench, with up to eight runs sharing the cores. Each run is one ngspice thread, so they
-stand for CPU minutes.
+runs of a bench, with up to nine runs sharing eight cores. Each run is one ngspice thread, so they
+stand for CPU minutes, inflated by the sharing.
 
 .. list-table::
    :header-rows: 1
@@ -201,35 +213,52 @@ stand for CPU minutes.
    * - Bench
      - Runs
      - CPU minutes
-   * - mc (6 samples at 4 corners, three transients each)
+   * - mc (6 samples at 4 corners, three bursts each)
      - 24
-     - 89.6
-   * - wake (4 corners, four transients each)
+     - 140.8
+   * - model (4 corners: one burst of the column, the routed sequencer alone for 6 us, two Icarus runs)
+     - 4
+     - 56.7
+   * - wake (4 corners, four bursts each)
+     - 4
+     - 29.7
+   * - macro (tt, extracted macro with its sequencer on transistors to the end of row 1, 7.6 us)
+     - 1
+     - 25.7
+   * - powerdown (4 corners, extracted macro, clock stopped and running with 0.2 and 2 ns edges)
      - 4
      - 20.4
    * - column (4 corners, the ramp read and the dark row)
      - 4
-     - 6.0
-   * - model (4 corners, one transient and two Icarus runs)
-     - 4
-     - 5.4
-   * - powerdown (4 corners, clock stopped and running, sequencer as kit cells)
-     - 4
-     - 5.3
+     - 10.5
    * - swing (4 corners, five short transients)
      - 4
-     - 2.5
+     - 4.4
+   * - flow and chip_top (the sequencer and the small top through the stock flow)
+     - 2
+     - 3.8
    * - bias, ota, cosim_walk, logic
-     - 13
-     - 0.5
-   * - faults (bias resistor: model bench at tt; OTA phase margin: OTA bench at 4 corners; sequencer count: logic bench)
-     - 6
-     - 1.6
-   * - drawn.toml (DRC, LVS and extraction of 12 cells, column_swing, swing and four cell benches at 4 corners, LVS fault)
-     - 24
-     - 3.6
+     - 10
+     - 0.3
+   * - faults (bias resistor: model bench at tt; OTA phase margin; sequencer count)
+     - 3 checks
+     - 11.0 of wall time
+   * - drawn.toml (DRC, LVS and extraction of 13 cells with the macro, the drawn cells' benches, LVS fault)
+     - 13 cells
+     - about 1.5 of wall time
 
-Building the co-simulation library, synthesising the sequencer, drawing every cell and the own tests
-take about a minute, and the sequencer's flow about 2 minutes on its own cores. On 2 cores the same
-run would take about 70 minutes, inside CI's 120 minutes; the mismatch set is the first place to
-shorten, by ending its transients earlier, never by fewer samples.
+Building the co-simulation library, synthesising and routing the sequencer, drawing every cell,
+writing the views and the own tests take about 3 minutes.
+
+Macro
+-----
+
+The macro bench (``make macro``) simulates the whole extracted macro, the routed sequencer's kit
+cells included, from reset through the wake and rows 0 and 1 to the end of row 1's valid window
+(7.6 us), with gear integration at ``trtol=1`` (design notes): 25.7 minutes on one thread at tt in
+the run above. At every corner, on commit febfbff before the OR was added in front of the clock
+gate (``signoff sim signoff/burstpixelcolumn.toml macro --corner tt,ss_cold,ff_hot,ss_hot``), it
+read a swing of 456.7, 406.0, 504.3 and 486.8 mV and a first valid sample at 4.35 us, against the
+drawn column's 458, 408, 506 and 488 mV with the co-simulated sequencer, in 22 to 24 minutes a
+corner with four runs sharing the cores. ``make macro_burst`` runs the same fixture through the
+whole burst (34 us): MACROBURST

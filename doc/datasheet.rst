@@ -87,11 +87,12 @@ vrst and vrdrl are fixed levels that do not follow vdd. vrdrl = 2.2 V lies 0.45 
 node at 1 uA at ss_cold (2.65 V), and the column line at the reference sample stays at 0.87 V or
 more there, 0.37 V above the level down to which the column sink holds its current (swing bench,
 extracted cells, in the run named under Characteristics). In the swing bench's runs of that run out
-spans @@ V (1 pA at ff_hot) to @@ V (1 uA at @@), and it returns to vrdrl between valid windows.
+spans 1.198 V (1 pA at ff_hot) to 1.776 V (1 uA at ss_cold), and it returns to vrdrl between valid windows.
 
 Each RDR edge moves about 51 fC on vrst and the row's photocurrent flows out of vrdrl, so both must
 come from a low impedance. Every bench that reads the column feeds vrst and vrdrl through 1 kohm, the
-largest source impedance that this datasheet allows, and every row below is met there. The design
+largest source impedance that this datasheet allows, and every row below is met there except row 0
+against rows 1 to 14 with every pixel at 1 uA, which is open from ideal sources too. The design
 review (MR6) found that through 100 kohm rows 1 to 15 read 4 to 5 mV off row 0 at 1 nA.
 
 Operating conditions
@@ -193,7 +194,11 @@ The source says what was simulated. "Extracted" is the whole drawn column from i
 the sequencer co-simulated as RTL, and "cell" one drawn cell alone from its extraction. Every figure
 comes from ``.ci/run`` (``make check``) on a clean clone of commit be4dc7c with an empty HOME and
 the locked files beside it, except the noise estimate, which comes from ``make noise
-CORNER=tt|ss|ff`` at the same commit.
+CORNER=tt|ss|ff`` at the same commit, and the power-down and sleep rows, which come from the run of
+commit f7e9d34 named in the README on the extracted macro. In that run the column benches fed vrst
+and vrdrl through 1 kohm, and the rows they measure moved by up to 0.6 mV (row 0 against row 15 at
+ss_cold 1.23 mV, row 0 against rows 1 to 14 at 1 uA 1.32 mV at ss_hot); the README's results table
+holds that run's figures, and this table is not yet redrawn from it.
 
 .. list-table::
    :header-rows: 1
@@ -296,16 +301,16 @@ CORNER=tt|ss|ff`` at the same commit.
      - at most 80 at tt
      - extracted, column bench
    * - Power-down current, all five supplies, dark, clock stopped (nA)
-     -
-     -
-     - 18.4 (ff_hot)
+     - 0.18 (ss_cold)
+     - 0.66
+     - 32.4 (ff_hot)
      - at most 200 at ff_hot
-     - extracted column, sequencer as kit cells from their SPICE netlists, powerdown bench
-   * - vddl current in sleep with the 10 MHz clock running (uA)
-     - 3.03 (ss_cold)
-     - 3.39
-     - 5.52 (ff_hot)
-     -
+     - extracted macro, sequencer's routed kit cells on transistors, powerdown bench
+   * - Current of all supplies in sleep with the 10 MHz clock running, 0.2 ns edges (nA)
+     - 0.06 (ss_cold)
+     - 0.74
+     - 33.3 (ff_hot)
+     - at most 200 (own row)
      - as above, second run
    * - Phase margin, worst of the OTA (clamp load, ota_in at 0.8 and 2.2 V) and the out driver (no load and 0.5 pF, input at 1.15 and 2.35 V) (deg)
      - 78.0 (ff_hot)
@@ -586,37 +591,37 @@ extracted macro, with the routed sequencer's kit cells on transistors, dark and 
      - ss_hot
    * - clk stopped (the specification's power-down row)
      - all five, each by magnitude
-     - @@
-     - @@
-     - @@
-     - @@
+     - 0.66
+     - 0.18
+     - 32.4
+     - 1.29
    * - clk running at 10 MHz, 0.2 ns edges
      - vddl alone
-     - @@
-     - @@
-     - @@
-     - @@
+     - 0.68
+     - 0.05
+     - 30.4
+     - 0.60
    * - clk running at 10 MHz, 0.2 ns edges
      - all five, each by magnitude
-     - @@
-     - @@
-     - @@
-     - @@
+     - 0.74
+     - 0.06
+     - 33.3
+     - 1.17
    * - clk running at 10 MHz, 2 ns edges
      - all five, each by magnitude
-     - @@
-     - @@
-     - @@
-     - @@
+     - 0.78
+     - 0.17
+     - 32.6
+     - 1.29
 
 With the clock running, the sleep current is within a few nanoamperes of the clock-stopped figure
 at every corner, with either clock edge: without the OR, the gate's own latch and clock inverter
 drew about 170 nA at ff_hot with 0.2 ns edges and 330 nA with 2 ns edges (design notes).
 
-During a burst the sequencer and the level shifters draw @@ uA from vddl at tt, the mean from busy's
+During a burst the sequencer and the level shifters draw 26.1 uA from vddl at tt, the mean from busy's
 rise to the end of row 1's valid window in the macro bench, with the sequencer's wiring from the
 macro's extraction (@@ uA over a whole burst in ``make macro_burst``, see the budget). The model's
-ILOGIC_ACTIVE comes from the sequencer's netlist without wiring and is about 12 uA at tt, so the
+ILOGIC_ACTIVE comes from the sequencer's netlist without wiring and is 13.3 uA at tt, so the
 model's idd is low by about that difference during a burst (``signoff/pending``).
 
 In power-down the bias holds its PMOS sources off, the column sink's enable switch opens the column

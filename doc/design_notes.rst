@@ -556,3 +556,14 @@ reset, which the logic bench now allows. With it the macro draws 33.3 nA from al
 with 0.2 ns clock edges and 32.6 nA with 2 ns edges, against 32.4 nA with the clock stopped
 (power-down bench at four corners, commit 3206c11), and the row is
 met.
+
+A model that never left reset
+-----------------------------
+
+With the OR in front of the clock gate the model bench's Icarus run of the model gave no valid
+window at any corner, and busy ended unknown. Its testbench set rst_n to 0 in its declaration, so no
+falling edge ever reached the sequencer's asynchronous resets; before, the gated clock ran in reset
+and every flip-flop took its reset value on a clock edge, but now the clock is held and nothing did.
+The testbench now lets rst_n fall at time 0, and the datasheet asks the same of a chip testbench.
+The transistor-level benches and the co-simulated RTL were not affected: their flip-flops start from
+a DC solution and from Verilator's zero state.

@@ -215,9 +215,9 @@ schematics) unless stated.
        one burst per held request. Without the OR the gate alone drew 201.6 nA at ff_hot (design
        notes).
      - powerdown bench on the extracted macro with 0.2 ns clock edges: ``sleep_clock_vddl_na``
-       @@ and ``sleep_clock_current_na`` @@ nA at ff_hot against 200 nA (rows ``sleep_clock_vddl``
-       and ``sleep_clock_current``, all four corners), @@ nA with 2 ns edges; clock stopped @@ nA
-       (row ``power_down``). vddl from busy's rise to the end of row 1: macro bench @@ uA at tt.
+       30.4 and ``sleep_clock_current_na`` 33.3 nA at ff_hot against 200 nA (rows ``sleep_clock_vddl``
+       and ``sleep_clock_current``, all four corners), 32.6 nA with 2 ns edges; clock stopped 32.4 nA
+       (row ``power_down``). vddl from busy's rise to the end of row 1: macro bench 26.1 uA at tt.
    * - SB4
      - out's stated range, vrst and vrdrl tolerance, the model's out between windows and its
        ISLEEP and idd, and the sink's gate in power-down.
@@ -230,8 +230,8 @@ schematics) unless stated.
        wiring, about 11 uA below the extracted macro's at tt (``signoff/pending``). The sink keeps no gate pull-down: in
        power-down its enable switch opens the column line and its mirror gate falls with the
        bias's, which the datasheet states. Tolerances on vrst and vrdrl are not characterised.
-     - model bench at four corners: ``max_error_mv`` @@ mV at most against 10 mV, shipped model
-       @@ mV at tt; datasheet.
+     - model bench at four corners: ``max_error_mv`` 5.11 mV at most against 10 mV, shipped model
+       4.89 mV at tt; datasheet.
    * - SB5
      - Row 0 read 3.1 to 3.8 mV off row 15 at ss_hot, so ``row0_error`` missed 2 mV and the first
        valid sample moved to 6.15 us (wake bench at ss_hot, commit ecbc42b).
@@ -286,7 +286,7 @@ until the second mode is built.
      - Fixed. The LEF covers the whole outline with OBS on li1 and met1 to met5 apart from the
        pins at the edge, and the datasheet states the keep-out. No met5 shield is drawn. The run
        with a met5 line toggled over Cs was not made.
-     - signoff's lef check in ``signoff run signoff/drawn.toml``: @@; ``scripts/write_lef.py``
+     - signoff's lef check in ``signoff run signoff/drawn.toml``: 3 of 3 items passed, macro included; ``scripts/write_lef.py``
        fails unless OBS covers the outline on every layer.
    * - MR3
      - A transistor-level burst of the macro with the routed sequencer was estimated at 15 to 30
@@ -294,7 +294,7 @@ until the second mode is built.
      - serious
      - Fixed. ``make macro_burst`` runs the whole burst outside CI. CI runs the same fixture to the
        end of row 1's valid window, at four corners.
-     - macro bench: ``swing_mv`` @@ mV at least against 250 mV, ``first_valid_us`` @@ us against
+     - macro bench: ``swing_mv`` 456.79 mV at least against 250 mV, ``first_valid_us`` 4.35 us against
        5 us; whole burst @@ minutes at tt (doc/budget.rst); ``.ci/run`` @@ minutes on 8 cores.
    * - MR4
      - The Liberty had only the logic pins and the model's ports were not the macro's.
@@ -303,15 +303,17 @@ until the second mode is built.
        capacitance and the supplies as pg_pins. The model's ports are exactly the macro's, with
        ``pd[16]`` as real photocurrents.
      - ``tests/test_pins.py``: GDS labels, LEF, both Liberty files and the model agree on 28 pins
-       and their directions (@@).
+       and their directions (passed in ``make test`` of the run named in the README).
    * - MR6
      - Each RDR edge moves about 51 fC on vrst, and through 100 kohm rows 1 to 15 read 4 to 5 mV
        off row 0 at 1 nA.
      - minor
      - Fixed. The datasheet allows at most 1 kohm on vrst and vrdrl, and every bench that reads
        the column (column, wake, mc, model, macro) feeds both through 1 kohm.
-     - wake bench: ``row0_offset_mv`` @@ mV at most against 1 mV; mc bench: residual FPN @@ %
-       at most.
+     - wake bench: ``row0_offset_mv`` 0.63 mV at most against 1 mV; mc bench: residual FPN 0.397 %
+       at most. Through 1 kohm the open row with every pixel at 1 uA moved from 1.17 to 1.32 mV at
+       ss_hot and from 0.66 to 1.29 mV at ss_cold, and row 0 against row 15 from 0.60 to 1.23 mV at
+       ss_cold (limit 2 mV).
    * - MR10
      - Capacitance-only extraction with one ideal ground shows no substrate coupling, the LEF
        needs antenna data, and the flow's netlist must be built.

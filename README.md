@@ -44,65 +44,75 @@ on transistors.
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 | --- | --- | --- | --- | --- | --- |
 | Rows read in photocurrent order, wake to sleep | at least 16 | 16 | 16 | 16 | 16 |
-| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.357 | 0.395 | 0.317 | 0.326 |
-| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.357 | 0.395 | 0.317 | 0.317 |
-| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.333 | 0.372 | 0.299 | 0.298 |
-| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.357 | 0.395 | 0.317 | 0.326 |
-| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 84.0 | 84.2 | 84.3 | 83.9 |
-| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 84.0 | 84.2 | 84.3 | 84.1 |
-| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 85.0 | 85.1 | 85.2 | 85.1 |
+| Residual FPN at 1 pA, worst of 6 samples (%) | at most 1.5 | 0.358 | 0.397 | 0.317 | 0.327 |
+| Residual FPN at 1 nA, worst of 6 samples (%) | at most 1.5 | 0.358 | 0.396 | 0.316 | 0.317 |
+| Residual FPN at 1 uA, worst of 6 samples (%) | at most 1.5 | 0.334 | 0.377 | 0.299 | 0.300 |
+| Residual FPN, worst current (stretch, %) | at most 0.6 | 0.358 | 0.397 | 0.317 | 0.327 |
+| FPN reduction at 1 pA, least of 6 samples (%) | at least 75 | 84.0 | 84.1 | 84.3 | 83.8 |
+| FPN reduction at 1 nA, least of 6 samples (%) | at least 75 | 84.0 | 84.1 | 84.4 | 84.1 |
+| FPN reduction at 1 uA, least of 6 samples (%) | at least 75 | 85.0 | 84.8 | 85.2 | 85.0 |
 | Corrected swing, 1 pA to 1 uA (mV) | at least 250 | 455 | 407 | 503 | 487 |
 | Wake edge to first valid sample (us) | at most 5 | 4.35 | 4.35 | 4.35 | 4.35 |
 | Further valid samples, interval (us) | at most 2 | 1.80 | 1.80 | 1.80 | 1.80 |
 | Bias start-up to 95 % (us) | at most 2 | 0.254 | 0.266 | 0.234 | 0.291 |
-| Power-down current, all supplies, clock stopped (nA) | at most 200 |  |  | 18.4 |  |
-| Active current, photocurrent excluded (uA) | at most 80 | 63.4 |  |  |  |
+| Power-down current, all supplies, clock stopped (nA) | at most 200 |  |  | 32.4 |  |
+| Sleep current with the clock running, vddl (nA) | at most 200 | 0.7 | 0.1 | 30.4 | 0.6 |
+| Sleep current with the clock running, all supplies (nA) | at most 200 | 0.7 | 0.1 | 33.3 | 1.2 |
+| Active current, photocurrent excluded (uA) | at most 80 | 63.3 |  |  |  |
 | OTA and out driver phase margin, worst case (deg) | at least 55 | 78.2 | 79.8 | 78.0 | 81.3 |
-| Model against transistors, worst of five check photocurrents (mV) | at most 10 | 4.89 | 5.18 | 4.50 | 4.14 |
+| Model against transistors, worst of five check photocurrents (mV) | at most 10 | 4.89 | 5.11 | 4.50 | 4.15 |
 | Shipped model against transistors, same photocurrents (mV) | at most 10 | 4.89 |  |  |  |
-| Shipped model's idd against the column's active current (%) | at most 1 | 0.16 |  |  |  |
-| Model idd against the column active current (%) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Row 0 against row 15, 1 nA, 1 pA and 1 uA (mV) | at most 2 | 0.63 | 0.60 | 0.26 | 1.11 |
-| Row 0 against the median of rows 1 to 14, 1 nA and 1 pA (mV) | at most 1 | 0.42 | 0.35 | 0.26 | 0.67 |
-| Row 0 against the median of rows 1 to 14, 1 uA (mV, open) | at most 1 | 0.70 | 0.66 | 0.14 | 1.17 |
+| Shipped model's idd against the macro's active current with vddl (%) | at most 1 | 0.00 |  |  |  |
+| Model idd against the macro's active current with vddl (%) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Model's active current with vddl (uA) | at most 80 | 76.7 |  |  |  |
+| Row 0 against row 15, 1 nA, 1 pA and 1 uA (mV) | at most 2 | 0.59 | 1.23 | 0.38 | 1.26 |
+| Row 0 against the median of rows 1 to 14, 1 nA and 1 pA (mV) | at most 1 | 0.47 | 0.36 | 0.38 | 0.63 |
+| Row 0 against the median of rows 1 to 14, 1 uA (mV, open) | at most 1 | 0.67 | 1.29 | 0.21 | 1.32 |
 | out settled to 1 mV after 1 pF is switched on from either rail (ns) | at most 150 | 70.2 | 91.1 | 63.9 | 84.4 |
 | Out driver phase margin, 1 pF and no load (deg) | at least 55 | 71.9 | 74.3 | 68.9 | 72.5 |
-| Checkerboard against uniform reads, worst row (mV) | at most 2 | 1.07 | 0.63 | 0.77 | 0.57 |
-| Sense node movement before the wake request, worst transient bench (mV) | at most 0.1 | 0.0010 | 0.0000 | 0.0004 | 0.0014 |
+| Checkerboard against uniform reads, worst row (mV) | at most 2 | 1.10 | 1.23 | 0.77 | 0.56 |
+| Macro, sequencer on transistors: row 0 (1 pA) against row 1 (1 uA) (mV) | at least 250 | 457 |  |  |  |
+| Macro, sequencer on transistors: wake edge to first valid sample (us) | at most 5 | 4.35 |  |  |  |
+| Sense node movement before the wake request, worst transient bench (mV) | at most 0.1 | 0.0200 | 0.0000 | 0.0007 | 0.0000 |
 | Drawn column alone: swing of row 0 (1 pA) against row 1 (1 uA) (mV) | at least 250 | 458 | 408 | 506 | 488 |
 | Column sink: current lost from col 1.9 V to 0.7 V (%) | at most 2 | 0.13 | 0.11 | 0.16 | 0.13 |
 | Bias alone: start-up to 95 % (us) | at most 2 | 0.230 | 0.244 | 0.210 | 0.262 |
 | Level shifter delay into 200 fF, worst with vddl 1.62 V and vdd 5.5 V (ns) | at most 20 | 5.46 | 6.18 | 5.04 | 7.40 |
 | RDR line against vrdrl with 1 uA (mV) | at most 10 | 1.98 | 1.85 | 2.45 | 2.67 |
 | Sequencer bench failures, unknown outputs after reset | at most 0 each | 0, 0 | | | |
-| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, at least 0, at most 0 | 77.7, 0.158, 0 | | | |
+| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, at least 0, at most 0 | 8.05, 0.164, 0 | | | |
+| Small top through the macro's views: route violations, intrusions, setup slack slow, hold slack fast (ns) | at most 0, at most 0, at least 0, at least 0 | 0, 0, 76.8, 0.157 | | | |
 
 Source: the whole column from its flat extraction, with the sequencer co-simulated as RTL. In
 `values.csv` of a models configuration signoff marks such rows "configured" (every listed cell from
-its layout), and its table reports them as met or missed without "on the schematic". The power-down
-rows are the exception: their bench simulates the synthesised sequencer on the kit's cells from
-their SPICE netlists, which have no layout here, so signoff calls that netlist "schematic". The
-last five rows hold one drawn cell each, in `signoff/drawn.toml`, which also holds every drawn cell
-to DRC in both decks, LVS and extraction. The model rows compare the model in Icarus with the
-transistor column at each corner, the refitted copy at every corner and the shipped one at tt. The
-sequencer rows come from the RTL in Icarus and from the block routed by the stock OpenROAD flow,
-timed at its slow and fast Liberty corners with a 5 % derate.
+its layout), and its table reports them as met or missed without "on the schematic". The power-down,
+sleep and macro rows simulate the whole extracted macro, the sequencer's routed kit cells included,
+on transistors; the macro rows run at tt in CI, and `doc/budget.rst` gives the other corners. The
+rows of the drawn cells alone are in `signoff/drawn.toml`, which also holds every drawn cell and the
+macro to DRC in both decks, LVS, extraction and the LEF check. The model rows compare the model in
+Icarus with the transistor column at each corner, the refitted copy at every corner and the shipped
+one at tt. The sequencer rows come from the RTL in Icarus and from the block routed by the stock
+OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate, and the small top's rows
+from the stock flow placing the macro from its LEF, Liberty and GDS.
 
-Run: `.ci/run` (`make check`) on a clean clone of commit be4dc7c with an empty HOME and the locked
-files beside it, 8 cores, 19 min 30 s and 137 CPU minutes, with 103 full-burst transients (budget in
-`doc/budget.rst`). Its verdicts are SIGNOFF OPEN for `signoff/burstpixelcolumn.toml`, with its
-three planted faults caught and one row open, and SIGNOFF PASS for `signoff/drawn.toml`, with its
-planted layout fault caught. The open row is row 0 against rows 1 to 14 with every pixel at 1 uA,
-which reads 1.17 mV at ss_hot against the 1 mV of the same row at 1 nA and 1 pA. It stands in
-`signoff/pending` with the review's other cases that belong to the hard macro's build, the noise
-estimate, a crossing at which the out driver does not settle its load, and the two pieces of later
-work that the specification names. Every row of the specification is met.
+Run: `.ci/run` (`make check`) on a clean clone of commit f7e9d34 with an empty HOME and the locked
+files beside it, 8 cores, 69 min 50 s and 284 CPU minutes, with 97 full-burst transients (budget in
+`doc/budget.rst`; on 2 cores it would take about 145 minutes, over CI's 120, which is open). Its
+verdicts are SIGNOFF OPEN for `signoff/burstpixelcolumn.toml`, with its three planted faults caught
+and one row open, and SIGNOFF PASS for `signoff/drawn.toml`, with its planted layout fault caught.
+The open row, one of our own, is row 0 against rows 1 to 14 with every pixel at 1 uA, which reads
+1.32 mV at ss_hot against 1 mV. It stands in `signoff/pending` with the model's sequencer current,
+which comes from the netlist without wiring, CI's cost on 2 cores, the noise estimate, a crossing at
+which the out driver does not settle its load, and the two pieces of later work that the
+specification names. Every row of the specification is met.
 
 Rows of our own from the design reviews are in `doc/design_review.rst` and the two configurations:
 the co-simulated output walk, one burst per request, row 0 against row 15 and against rows 1 to 14,
 the dark row, valid-window droop, out with a switched sampling load and its settling, the driver's
 phase margin with 1 pF, the checkerboard read, sink step, slow supply ramp, supply dip, the model's
-active current, its idd against the column and the shipped model, and in every transient bench the
+active current, its idd against the column and the shipped model, sleep current with the clock running, the
+macro's row 0 and row 1 read with its sequencer on transistors, the small top's routing and timing
+through the macro's views, and in every transient bench the
 movement of its slowest nodes before the first stimulus, which shows that the run started from the
 DC solution.
 
