@@ -97,7 +97,7 @@ schematic column, commit be4dc7c).
 
 During a burst the sequencer, with its wiring from the macro's extraction, and the level shifters
 draw 26.1 uA from vddl at tt, the mean from busy's rise to the end of row 1's valid window (macro
-bench), and @@ uA over the whole burst (``make macro_burst``, below). The sequencer's netlist without
+bench), and 26.6 uA over the whole burst (``make macro_burst``, below). The sequencer's netlist without
 wiring draws 13.3 uA in the model bench's logic run at tt, so about half of the burst current goes
 into the routed wiring and the shifters' inputs. The 5 V supplies draw 63.3 uA at tt, so the macro's
 whole active current comes to about 89.4 uA; the specification's 80 uA counts the 5 V supplies.
@@ -261,4 +261,9 @@ gate (``signoff sim signoff/burstpixelcolumn.toml macro --corner tt,ss_cold,ff_h
 read a swing of 456.7, 406.0, 504.3 and 486.8 mV and a first valid sample at 4.35 us, against the
 drawn column's 458, 408, 506 and 488 mV with the co-simulated sequencer, in 22 to 24 minutes a
 corner with four runs sharing the cores. ``make macro_burst`` runs the same fixture through the
-whole burst (34 us): MACROBURST
+whole burst (34 us), outside CI. At tt on commit f7e9d34 it read row 0 against row 1 at 456.8 mV,
+the first valid sample at 4.35 us and rows 2 to 15 all in photocurrent order, and vddl drew 26.6 uA
+from busy's rise to its fall. It took 124 CPU minutes (128 minutes of wall time) on one thread,
+sharing the machine with the ``.ci/run`` above for its first 70 minutes, against the review's
+estimate of 15 to 30 minutes (MR3); its time-out in ``benches/macro_burst.toml`` is 180 minutes.
+

@@ -620,7 +620,7 @@ drew about 170 nA at ff_hot with 0.2 ns edges and 330 nA with 2 ns edges (design
 
 During a burst the sequencer and the level shifters draw 26.1 uA from vddl at tt, the mean from busy's
 rise to the end of row 1's valid window in the macro bench, with the sequencer's wiring from the
-macro's extraction (@@ uA over a whole burst in ``make macro_burst``, see the budget). The model's
+macro's extraction (26.6 uA over a whole burst in ``make macro_burst``, see the budget). The model's
 ILOGIC_ACTIVE comes from the sequencer's netlist without wiring and is 13.3 uA at tt, so the
 model's idd is low by about that difference during a burst (``signoff/pending``).
 
