@@ -567,3 +567,14 @@ and every flip-flop took its reset value on a clock edge, but now the clock is h
 The testbench now lets rst_n fall at time 0, and the datasheet asks the same of a chip testbench.
 The transistor-level benches and the co-simulated RTL were not affected: their flip-flops start from
 a DC solution and from Verilator's zero state.
+
+A resampled supply current
+--------------------------
+
+The first macro runs gave a vddl current during the burst of 0.05 to 6.7 uA from corner to corner.
+The deck resampled every waveform to 5 ns before writing it, and the sequencer's supply current is a
+train of clock-edge spikes a few nanoseconds wide, so the mean of the resampled current depended on
+where the samples fell. The macro decks now integrate the vddl current on ngspice's own time points
+(``integ``) before resampling, and the readout takes the mean from that charge: 26.1 uA at tt in the
+run of commit f7e9d34. The same runs' sleep figure before the request also held reset's release, so
+the macro bench no longer prints it; the power-down bench gives sleep current.
