@@ -676,13 +676,21 @@ def simulate(folder):
     sequencer, cell = SEQUENCER
     (folder / "model_logic.sp").write_text(assemble_logic(LOGIC_DECK, header, sequencer, cell,
                                                           Path(kit) / CELL_LIBRARY, ROOT))
-    for deck, tables in (("model", ("model_burst.dat", "model_sleep.dat")), ("model_logic", ("model_logic.dat",))):
+    # The column's burst and the sequencer alone are independent, so they run side by side, one
+    # ngspice thread each; the sequencer's run is the longer by about four times.
+    runs = []
+    for deck, tables in (("model_logic", ("model_logic.dat",)), ("model", ("model_burst.dat", "model_sleep.dat"))):
         for table in tables:
             (folder / table).unlink(missing_ok=True)
-        with open(folder / f"{deck}_run.log", "w") as log:
-            run = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        if run.returncode:
-            raise ReadoutError(f"ngspice exited with {run.returncode}, see {folder / f'{deck}_run.log'}")
+        log = open(folder / f"{deck}_run.log", "w")
+        runs.append((deck, log, subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=log,
+                                                 stderr=subprocess.STDOUT)))
+    codes = [(deck, run.wait()) for deck, _, run in runs]
+    for _, log, _ in runs:
+        log.close()
+    for deck, code in codes:
+        if code:
+            raise ReadoutError(f"ngspice exited with {code}, see {folder / f'{deck}_run.log'}")
 
 
 def main(argv):

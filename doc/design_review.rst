@@ -407,9 +407,10 @@ unless stated.
      - The bias fault patched only the schematic, while the model bench would read the drawn bias.
      - serious
      - ``tests/faults/bias_resistor_length.patch`` halves Rset in ``cells/bias.sp`` and
-       ``layout/bias.py`` alike, with ``make gds`` as its build step, and the column (whose
-       extraction holds the drawn bias) is among the model bench's cells.
-     - fault caught by ``model_active_current`` at tt (model.active_ua 119.0 uA against 80 uA).
+       ``layout/bias.py`` alike, with ``make gds`` as its build step, and the column bench
+       reads the column's extraction, which holds the drawn bias.
+     - fault caught by the specification's ``active_current`` at tt (column.active_ua 118.9 uA
+       against 80 uA, ``signoff sim`` of the column bench at tt on a patched copy).
    * - MR9
      - A row slice holds 14 devices and its switching wiring, and the sel route to row 15 was
        estimated at 60 to 70 fF against the flow's 20 fF output load.
