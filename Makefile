@@ -223,8 +223,21 @@ model_fit:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Both configurations run at once, each into its own log, printed whole once both have ended, so
+# that the macro bench of signoff/drawn.toml overlaps the benches of the other.
 check: all test
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/check
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/check/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	set -- $$pids; \
+	for config in $(CONFIGS); do \
+		wait $$1 || status=1; \
+		shift; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $(BUILD)/check/$$(basename $$config .toml).log || status=1; \
+	done; \
+	exit $$status
