@@ -176,8 +176,12 @@ CORNER_ff := ff_hot
 CORNER_NAME = $(or $(CORNER_$(CORNER)),$(CORNER))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-column wake swing bias ota powerdown cosim_walk model noise macro: all
+column wake swing bias ota powerdown cosim_walk model noise: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME)
+
+# the extracted macro to the end of row 1, whose bench is in the drawn cells' configuration
+macro: all
+	signoff sim signoff/drawn.toml $@ --corner $(CORNER_NAME)
 
 # the sequencer's own bench and reset test in Icarus, around the model
 logic:
@@ -203,7 +207,7 @@ CROSSING ?= ss_cold_5v5,ff_hot_4v5,ff_rc_high,ss_rc_low
 crossings: all
 	signoff sim benches/crossings.toml swing ota bias --corner $(CROSSING) --out $(BUILD)/signoff/crossings
 
-# one whole burst of the extracted macro, sequencer cells included (about half an hour on one thread)
+# one whole burst of the extracted macro, sequencer cells included (about two hours on one thread)
 macro_burst: all
 	signoff sim benches/macro_burst.toml macro_burst --corner $(CORNER_NAME) --out $(BUILD)/signoff/macro_burst
 

@@ -190,22 +190,27 @@ CI cost
 
 CI is budgeted by its count of full-burst transients, every transient of 25 us or more in the run
 folders, and by the transistor-level runs of the macro and its sequencer, which cost more than a
-burst of the column. Every transient runs on KLU. One ``.ci/run`` on a clean clone of commit f7e9d34
-with an empty HOME took 69 min 49 s of wall time on 8 cores and 284 CPU minutes (user and system
-time of the whole run), with 97 full-burst transients, against 19 min 30 s, 137 CPU minutes and 103
-bursts in the run of commit be4dc7c. A ninth ngspice thread (``make macro_burst``, below) shared the
-cores for the whole run, so every figure here is somewhat high. The macro bench started only after
-the mismatch set had taken the cores, 32 minutes into the run, and its 26 minutes then set the
-wall time.
+burst of the column. Every transient runs on KLU. One ``.ci/run`` on a clean clone of commit ad4de12
+with an empty HOME took 36 min 32 s of wall time on 8 cores and 246 CPU minutes (user and system
+time of the whole run), with 97 full-burst transients (96 in the configurations' benches, one in
+the bias fault's column bench).
 
-On 2 cores this run would take about 145 minutes, over CI's 120. That is open: the first places to
-shorten are the model bench's logic run (the routed sequencer alone, about 9 minutes a corner) and
-the order of the benches, so that the macro starts first; the mismatch set only by ending its
-transients earlier, never by fewer samples.
+``signoff run`` queues a configuration's runs in the order in which its rows first name their
+benches, the specification's rows first, so a bench whose rows are the project's own starts only
+after the mismatch set. The macro bench, the longest single run, therefore sits in
+``signoff/drawn.toml`` with its rows first, and ``make check`` starts both configurations at once:
+the macro ran from the second minute of ``signoff run`` to the 28th, beside the other benches. With
+up to sixteen runs sharing eight cores the CPU time rises: the run of commit a12455f, one
+configuration after the other, took 43 min 49 s and 216 CPU minutes for the same benches.
 
-The minutes below are the time from each run's deck to its last file in its folder, summed over the
-runs of a bench, with up to nine runs sharing eight cores. Each run is one ngspice thread, so they
-stand for CPU minutes, inflated by the sharing.
+On 2 cores a run would take about 110 to 125 minutes (216 to 246 CPU minutes on two threads),
+against CI's 120. That is open. The mismatch set is the largest part and is cut neither in samples
+nor in corners; its transients already end once row 15's valid window has closed.
+
+The minutes below are the time from each run's first file to its last in its folder, summed over
+the runs of a bench, with up to sixteen runs sharing eight cores. Each run is one ngspice thread
+(the model bench runs two, the column's burst beside the sequencer alone), so they stand for CPU
+minutes, inflated by the sharing.
 
 .. list-table::
    :header-rows: 1
@@ -215,37 +220,39 @@ stand for CPU minutes, inflated by the sharing.
      - CPU minutes
    * - mc (6 samples at 4 corners, three bursts each)
      - 24
-     - 140.8
-   * - model (4 corners: one burst of the column, the routed sequencer alone for 6 us, two Icarus runs)
+     - 133.3
+   * - model (4 corners: one burst of the column beside the routed sequencer alone for 6 us, two
+       Icarus runs; wall time of the longer run)
      - 4
-     - 56.7
+     - 41.6
    * - wake (4 corners, four bursts each)
      - 4
-     - 29.7
-   * - macro (tt, extracted macro with its sequencer on transistors to the end of row 1, 7.6 us)
+     - 33.1
+   * - macro (``signoff/drawn.toml``, tt, extracted macro with its sequencer on transistors to the
+       end of row 1, 7.6 us)
      - 1
-     - 25.7
+     - 26.1
    * - powerdown (4 corners, extracted macro, clock stopped and running with 0.2 and 2 ns edges)
      - 4
-     - 20.4
+     - 16.0
    * - column (4 corners, the ramp read and the dark row)
      - 4
-     - 10.5
-   * - swing (4 corners, five short transients)
-     - 4
-     - 4.4
+     - 11.7
+   * - swing, of the column and of the drawn core and column (``signoff/drawn.toml``)
+     - 12
+     - 13.2
    * - flow and chip_top (the sequencer and the small top through the stock flow)
      - 2
-     - 3.8
-   * - bias, ota, cosim_walk, logic
-     - 10
-     - 0.3
-   * - faults (bias resistor: model bench at tt; OTA phase margin; sequencer count)
-     - 3 checks
-     - 11.0 of wall time
-   * - drawn.toml (DRC, LVS and extraction of 13 cells with the macro, the drawn cells' benches, LVS fault)
+     - 2.7
+   * - bias, ota, cosim_walk, logic, and the drawn cells' sink, shifter, rdr_line and bias_alone
+     - 26
+     - 0.5
+   * - faults (bias resistor: column bench at tt; OTA phase margin; sequencer count; LVS fault)
+     - 4 checks
+     - 1.8 of wall time
+   * - DRC, LVS and extraction of 13 cells with the macro, and the LEF check
      - 13 cells
-     - about 1.5 of wall time
+     - about 1.2 of wall time
 
 Building the co-simulation library, synthesising and routing the sequencer, drawing every cell,
 writing the views and the own tests take about 3 minutes.
@@ -255,15 +262,15 @@ Macro
 
 The macro bench (``make macro``) simulates the whole extracted macro, the routed sequencer's kit
 cells included, from reset through the wake and rows 0 and 1 to the end of row 1's valid window
-(7.6 us), with gear integration at ``trtol=1`` (design notes): 25.7 minutes on one thread at tt in
+(7.6 us), with gear integration at ``trtol=1`` (design notes): 26.1 minutes on one thread at tt in
 the run above. At every corner, on commit febfbff before the OR was added in front of the clock
-gate (``signoff sim signoff/burstpixelcolumn.toml macro --corner tt,ss_cold,ff_hot,ss_hot``), it
+gate (``signoff sim`` of the macro bench at tt, ss_cold, ff_hot and ss_hot), it
 read a swing of 456.7, 406.0, 504.3 and 486.8 mV and a first valid sample at 4.35 us, against the
 drawn column's 458, 408, 506 and 488 mV with the co-simulated sequencer, in 22 to 24 minutes a
 corner with four runs sharing the cores. ``make macro_burst`` runs the same fixture through the
 whole burst (34 us), outside CI. At tt on commit f7e9d34 it read row 0 against row 1 at 456.8 mV,
 the first valid sample at 4.35 us and rows 2 to 15 all in photocurrent order, and vddl drew 26.6 uA
 from busy's rise to its fall. It took 124 CPU minutes (128 minutes of wall time) on one thread,
-sharing the machine with the ``.ci/run`` above for its first 70 minutes, against the review's
+sharing the machine with a ``.ci/run`` of that commit for its first 70 minutes, against the review's
 estimate of 15 to 30 minutes (MR3); its time-out in ``benches/macro_burst.toml`` is 180 minutes.
 

@@ -194,11 +194,11 @@ The source says what was simulated. "Extracted" is the whole drawn column from i
 the sequencer co-simulated as RTL, and "cell" one drawn cell alone from its extraction. Every figure
 comes from ``.ci/run`` (``make check``) on a clean clone of commit be4dc7c with an empty HOME and
 the locked files beside it, except the noise estimate, which comes from ``make noise
-CORNER=tt|ss|ff`` at the same commit, and the power-down and sleep rows, which come from the run of
-commit f7e9d34 named in the README on the extracted macro. In that run the column benches fed vrst
+CORNER=tt|ss|ff`` at the same commit, and the power-down and sleep rows, which come from a run of
+commit f7e9d34 on the extracted macro. In that run the column benches fed vrst
 and vrdrl through 1 kohm, and the rows they measure moved by up to 0.6 mV (row 0 against row 15 at
 ss_cold 1.23 mV, row 0 against rows 1 to 14 at 1 uA 1.32 mV at ss_hot); the README's results table
-holds that run's figures, and this table is not yet redrawn from it.
+holds the figures of the run that it names, and this table is not yet redrawn from them.
 
 .. list-table::
    :header-rows: 1

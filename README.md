@@ -74,7 +74,7 @@ on transistors.
 | Macro, sequencer on transistors: row 0 (1 pA) against row 1 (1 uA) (mV) | at least 250 | 457 |  |  |  |
 | Macro, sequencer on transistors: wake edge to first valid sample (us) | at most 5 | 4.35 |  |  |  |
 | Sense node movement before the wake request, worst transient bench (mV) | at most 0.1 | 0.0200 | 0.0000 | 0.0007 | 0.0000 |
-| Drawn column alone: swing of row 0 (1 pA) against row 1 (1 uA) (mV) | at least 250 | 458 | 408 | 506 | 488 |
+| Drawn column alone: swing of row 0 (1 pA) against row 1 (1 uA) (mV) | at least 250 | 457 | 406 | 505 | 487 |
 | Column sink: current lost from col 1.9 V to 0.7 V (%) | at most 2 | 0.13 | 0.11 | 0.16 | 0.13 |
 | Bias alone: start-up to 95 % (us) | at most 2 | 0.230 | 0.244 | 0.210 | 0.262 |
 | Level shifter delay into 200 fF, worst with vddl 1.62 V and vdd 5.5 V (ns) | at most 20 | 5.46 | 6.18 | 5.04 | 7.40 |
@@ -88,16 +88,17 @@ Source: the whole column from its flat extraction, with the sequencer co-simulat
 its layout), and its table reports them as met or missed without "on the schematic". The power-down,
 sleep and macro rows simulate the whole extracted macro, the sequencer's routed kit cells included,
 on transistors; the macro rows run at tt in CI, and `doc/budget.rst` gives the other corners. The
-rows of the drawn cells alone are in `signoff/drawn.toml`, which also holds every drawn cell and the
-macro to DRC in both decks, LVS, extraction and the LEF check. The model rows compare the model in
+rows of the drawn cells alone and the macro rows are in `signoff/drawn.toml`, which also holds every
+drawn cell and the macro to DRC in both decks, LVS, extraction and the LEF check. The model rows compare the model in
 Icarus with the transistor column at each corner, the refitted copy at every corner and the shipped
 one at tt. The sequencer rows come from the RTL in Icarus and from the block routed by the stock
 OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate, and the small top's rows
 from the stock flow placing the macro from its LEF, Liberty and GDS.
 
-Run: `.ci/run` (`make check`) on a clean clone of commit f7e9d34 with an empty HOME and the locked
-files beside it, 8 cores, 69 min 50 s and 284 CPU minutes, with 97 full-burst transients (budget in
-`doc/budget.rst`; on 2 cores it would take about 145 minutes, over CI's 120, which is open). Its
+Run: `.ci/run` (`make check`) on a clean clone of commit ad4de12 with an empty HOME and the locked
+files beside it, 8 cores, 36 min 32 s and 246 CPU minutes with both configurations at once, and 97
+full-burst transients (budget in `doc/budget.rst`; on 2 cores it would take about 110 to 125
+minutes against CI's 120, which is open). Its
 verdicts are SIGNOFF OPEN for `signoff/burstpixelcolumn.toml`, with its three planted faults caught
 and one row open, and SIGNOFF PASS for `signoff/drawn.toml`, with its planted layout fault caught.
 The open row, one of our own, is row 0 against rows 1 to 14 with every pixel at 1 uA, which reads
