@@ -140,16 +140,19 @@ views: $(VIEWS)/burstpixelcolumn.lef $(VIEWS)/burstpixelcolumn_slow.lib $(VIEWS)
 $(VIEWS)/burstpixelcolumn.lef: $(MACRO_GDS) $(MACRO_PINS) scripts/write_lef.py scripts/write_lef.tcl scripts/pins.py
 	$(PYTHON_EXE) scripts/write_lef.py $(MACRO_GDS) $@ --pins $(MACRO_PINS)
 
-# The flow's run target pipes OpenROAD through tee, which hides its exit status. The models
-# are therefore removed first and must exist afterwards.
-$(VIEWS)/sequencer_slow.lib $(VIEWS)/sequencer_fast.lib &: $(FLOW_RESULTS)/6_final.odb scripts/timing_model.tcl
+# One OpenROAD run for each corner, with that corner's library alone (scripts/timing_model.tcl);
+# each model is kept beside the views.
+.SECONDARY: $(VIEWS)/sequencer_slow.lib $(VIEWS)/sequencer_fast.lib
+# The flow's run target pipes OpenROAD through tee, which hides its exit status. The model is
+# therefore removed first and must exist afterwards.
+$(VIEWS)/sequencer_%.lib: $(FLOW_RESULTS)/6_final.odb scripts/timing_model.tcl flow/sdc_without_load.tcl flow/constraint.sdc
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	mkdir -p $(VIEWS)
-	rm -f $(VIEWS)/sequencer_slow.lib $(VIEWS)/sequencer_fast.lib
-	TIMING_MODEL_DIR=$(abspath $(VIEWS)) $(FLOW_MAKE) run RUN_SCRIPT=$(abspath scripts/timing_model.tcl) \
-		RUN_LOG_NAME_STEM=7_timing_model > $(VIEWS)/timing_model.log 2>&1
-	@test -f $(VIEWS)/sequencer_slow.lib -a -f $(VIEWS)/sequencer_fast.lib || \
-		{ tail -n 20 $(VIEWS)/timing_model.log; exit 1; }
+	rm -f $@
+	TIMING_MODEL_DIR=$(abspath $(VIEWS)) TIMING_MODEL_CORNER=$* $(FLOW_MAKE) run \
+		RUN_SCRIPT=$(abspath scripts/timing_model.tcl) RUN_LOG_NAME_STEM=7_timing_model_$* \
+		> $(VIEWS)/timing_model_$*.log 2>&1
+	@test -f $@ || { tail -n 20 $(VIEWS)/timing_model_$*.log; exit 1; }
 
 $(VIEWS_SPICE): $(BUILD)/gds/$(VIEWS_EXTRACTED).gds cells/$(VIEWS_EXTRACTED).sp
 	signoff extract signoff/drawn.toml $(VIEWS_EXTRACTED)

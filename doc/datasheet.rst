@@ -694,7 +694,12 @@ covers the whole outline with obstructions on li1 and met1 to met5, leaving only
 the edge, and carries the gate area of clk, rst_n and wake_req for the antenna check. The Liberty
 files (``build/views/burstpixelcolumn_slow.lib`` and ``_fast.lib``, by ``scripts/liberty.py``) take the
 timing arcs of clk, rst_n, wake_req, valid and busy from OpenSTA's timing model of the routed
-sequencer at the flow's two corners, and declare every other pin with its direction and the wiring
+sequencer, written at each of the flow's two corners with that corner's library alone and without
+the constraints' output load, so that each view's clk arcs give the delay at its own corner for the
+chip's load on the pin, and each view's nom_voltage and vddl are its corner's (1.60 V slow, 1.95 V
+fast). The views bench compares the arcs with the routed sequencer timed at each corner alone: at
+0.02 pF, clk to busy rises in 3.250 ns slow and 1.060 ns fast and clk to valid in 2.706 and
+0.891 ns, each view within 0.1 ps of its corner. The files declare every other pin with its direction and the wiring
 capacitance that the macro's extraction gives it (about 210 fF on vrst, 199 fF on vrdrh, 154 fF
 on vrdrl, 2.3 fF on each pd and 44 fF on out), with vdd, vddl and vss as pg_pins. ``tests/test_pins.py``
 compares the pins and directions of the GDS labels, the LEF, both Liberty files and the model.

@@ -323,6 +323,12 @@ until the second mode is built.
      - Fixed. The datasheet says what the extraction shows, the LEF carries the gate area of
        clk, rst_n and wake_req, and ``make routed`` builds the netlist from the flow's results.
      - lef check as for MR1; ``build/sequencer_routed.sp`` is built in every ``.ci/run``.
+   * - VW1
+     - Fast Liberty view carried the slow corner's clk arcs and 1.60 V; both views counted the
+       output load twice.
+     - serious
+     - Fixed: one timing-model run per corner, without the constraints' load.
+     - views bench: arcs within 0.1 ps, headers right.
    * - MR2, MR8
      - See the plan's review.
      - serious and minor

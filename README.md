@@ -82,6 +82,7 @@ on transistors.
 | Sequencer bench failures, unknown outputs after reset | at most 0 each | 0, 0 | | | |
 | Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, at least 0, at most 0 | 8.05, 0.164, 0 | | | |
 | Small top through the macro's views: route violations, intrusions, setup slack slow, hold slack fast (ns) | at most 0, at most 0, at least 0, at least 0 | 0, 0, 76.8, 0.157 | | | |
+| Liberty views against the routed sequencer at their own corners: clk arcs slow, fast (ns), nom_voltage and vddl (V) | at most 0.05, at most 0.05, at most 0.005 | 0.0000, 0.0001, 0 | | | |
 
 Source: the whole column from its flat extraction, with the sequencer co-simulated as RTL. In
 `values.csv` of a models configuration signoff marks such rows "configured" (every listed cell from
@@ -113,7 +114,8 @@ the dark row, valid-window droop, out with a switched sampling load and its sett
 phase margin with 1 pF, the checkerboard read, sink step, slow supply ramp, supply dip, the model's
 active current, its idd against the column and the shipped model, sleep current with the clock running, the
 macro's row 0 and row 1 read with its sequencer on transistors, the small top's routing and timing
-through the macro's views, and in every transient bench the
+through the macro's views, each Liberty view's clk arcs and header against the routed sequencer at
+the view's own corner, and in every transient bench the
 movement of its slowest nodes before the first stimulus, which shows that the run started from the
 DC solution.
 
@@ -183,7 +185,7 @@ patched by the Makefile, because the shim as installed can drop the first rising
 | layout/ | one klayout.db drawing file per cell (pixel, sampler, ota, clamp, driver, column_sink, bias, level_shifter, rdr_driver), the drawing helpers in `draw.py`, the assemblies in `row_slice.py`, `core.py`, `column.py` and `burstpixelcolumn.py` (the macro, with its pin list in `burstpixelcolumn_pins.tsv`), and `render.py`, which draws the PNG files in doc/ from the GDS |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | model/ | the real-number SystemVerilog model of the column and its generated fit file |
-| flow/ | the script, configuration, pin placement, power grid and constraints that take the sequencer through the stock OpenROAD flow, and in `flow/chip_top/` a small top that places the macro from its views |
+| flow/ | the script, configuration, pin placement, power grid and constraints that take the sequencer through the stock OpenROAD flow, and in `flow/chip_top/` a small top that places the macro from its views, and in `flow/views/` the check of the Liberty views against the routed sequencer at each view's corner |
 | benches/ | ngspice decks, the co-simulation fixture, `readout.py`, which measures the column and swing benches, `model.py`, the model bench, `noise.py`, which adds up the noise estimate, the sequencer's benches in `logic/`, and `crossings.toml`, the configuration of `make crossings` |
 | scripts/ | conversion of the synthesised and routed sequencer to a transistor-level netlist, the LEF and Liberty writers and the pin-list comparison of the views (`pins.py`) |
 | signoff/ | the column's configuration with its locked limits, the configuration of the drawn cells (drawn.toml) and the list of open items |
