@@ -79,9 +79,10 @@ Positions are the label's, from the macro's lower-left corner, read from the bui
      - met2, bottom
      - x 125.33
      - corrected sample, read as vrdrl - out while valid is high. Driven by the class-AB out
-       driver during a burst, which settles a sampling load of up to 1 pF switched on at valid's
-       rise from either rail to within 1 mV in 92 ns at most. High impedance in sleep, where
-       it keeps whatever its load holds.
+       driver during a burst, which at the four corners settles a sampling load of up to 1 pF
+       switched on at valid's rise from either rail to within 1 mV in 92 ns at most (not at
+       every crossing: see Load on out). High impedance in sleep, where it keeps whatever its
+       load holds.
 
 vrst and vrdrl are fixed levels that do not follow vdd. vrdrl = 2.2 V lies 0.45 V below the sense
 node at 1 uA at ss_cold (2.65 V), and the column line at the reference sample stays at 0.87 V or
@@ -118,7 +119,9 @@ Operating conditions
    * - Photocurrent of a pixel
      - 1 pA to 1 uA, on a photodiode of 35 fF
    * - Load on out
-     - up to 1 pF, switched on at valid's rise from either rail
+     - up to 1 pF, switched on at valid's rise from either rail. At ss, -20 C, vdd 5.5 V, vddl
+       1.62 V (``make crossings``) out is still 134 mV off 280 ns after valid's rise with 0.5 pF
+       precharged to vdd, so it does not settle such a load within the valid window there; open
    * - Interval between bursts
      - at least 5 ms where pixels sit near 1 pA (see Pixel recovery)
    * - clk in sleep
@@ -182,8 +185,9 @@ fall one cycle after the last valid window closes, and every output of the seque
 valid is high for three cycles (300 ns). rr stays closed until two cycles after valid falls, so out
 is driven from Cr through both amplifiers for the whole window, and valid falls on an edge on which
 no other strobe switches. With a sampling load of up to 1 pF switched on at valid's rise from either
-rail, out settles to 1 mV within 92 ns at every corner (swing bench), so a consumer can sample
-out anywhere from 150 ns after valid's rise to valid's falling edge. The first valid sample comes 43 cycles after the first clock edge that the opened gate passes,
+rail, out settles to 1 mV within 92 ns at each of the four corners (swing bench), so there a
+consumer can sample out anywhere from 150 ns after valid's rise to valid's falling edge; at the
+crossing named under Load on out it does not settle. The first valid sample comes 43 cycles after the first clock edge that the opened gate passes,
 and each further one 18 cycles later.
 
 Characteristics
