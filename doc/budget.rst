@@ -78,7 +78,8 @@ class-AB driver that replaced it draws 19.4 uA at tt with its 2 uA reference, ag
 the copy, of which 8.7 uA run in its output stage (``signoff sim signoff/burstpixelcolumn.toml
 column --corner tt --schematic``, 63.3 uA in all). A switched load pulls both output gates through
 the split Miller capacitance, and one output device then carries up to about 0.6 mA, so 1 pF from
-either rail settles within 92 ns.
+either rail settles within 92 ns at the four corners (not at the crossing ss, -20 C, vdd 5.5 V,
+vddl 1.62 V, which is open).
 
 The OTA's rising slew into the 1.2 to 1.3 pF that it sees while cl is closed is 8 to 11 V/us, below
 the plan's 15 V/us. Its largest step (about 1.2 V) still settles well within the 600 ns that cl is
