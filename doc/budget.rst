@@ -191,8 +191,8 @@ CI cost
 
 CI is budgeted by its count of full-burst transients, every transient of 25 us or more in the run
 folders, and by the transistor-level runs of the macro and its sequencer, which cost more than a
-burst of the column. Every transient runs on KLU. One ``.ci/run`` on a clean clone of commit ad4de12
-with an empty HOME took 36 min 32 s of wall time on 8 cores and 246 CPU minutes (user and system
+burst of the column. Every transient runs on KLU. One ``.ci/run`` on a clean clone of commit 2176226
+with an empty HOME took 34 min 18 s of wall time on 8 cores and 231 CPU minutes (user and system
 time of the whole run), with 97 full-burst transients (96 in the configurations' benches, one in
 the bias fault's column bench).
 
@@ -200,11 +200,12 @@ the bias fault's column bench).
 benches, the specification's rows first, so a bench whose rows are the project's own starts only
 after the mismatch set. The macro bench, the longest single run, therefore sits in
 ``signoff/drawn.toml`` with its rows first, and ``make check`` starts both configurations at once:
-the macro ran from the second minute of ``signoff run`` to the 28th, beside the other benches. With
+the macro ran from the second minute of ``signoff run`` to the 27th, beside the other benches. With
 up to sixteen runs sharing eight cores the CPU time rises: the run of commit a12455f, one
-configuration after the other, took 43 min 49 s and 216 CPU minutes for the same benches.
+configuration after the other, took 43 min 49 s and 216 CPU minutes for the same benches but the
+views bench.
 
-On 2 cores a run would take about 110 to 125 minutes (216 to 246 CPU minutes on two threads),
+On 2 cores a run would take about 110 to 120 minutes (216 to 231 CPU minutes on two threads),
 against CI's 120. That is open. The mismatch set is the largest part and is cut neither in samples
 nor in corners; its transients already end once row 15's valid window has closed.
 
@@ -221,32 +222,32 @@ minutes, inflated by the sharing.
      - CPU minutes
    * - mc (6 samples at 4 corners, three bursts each)
      - 24
-     - 133.3
+     - 125.2
    * - model (4 corners: one burst of the column beside the routed sequencer alone for 6 us, two
        Icarus runs; wall time of the longer run)
      - 4
-     - 41.6
+     - 39.3
    * - wake (4 corners, four bursts each)
      - 4
-     - 33.1
+     - 29.4
    * - macro (``signoff/drawn.toml``, tt, extracted macro with its sequencer on transistors to the
        end of row 1, 7.6 us)
      - 1
-     - 26.1
+     - 24.4
    * - powerdown (4 corners, extracted macro, clock stopped and running with 0.2 and 2 ns edges)
      - 4
-     - 16.0
+     - 15.3
    * - column (4 corners, the ramp read and the dark row)
      - 4
-     - 11.7
+     - 11.4
    * - swing, of the column and of the drawn core and column (``signoff/drawn.toml``)
      - 12
-     - 13.2
+     - 12.2
    * - flow and chip_top (the sequencer and the small top through the stock flow)
      - 2
      - 2.7
-   * - bias, ota, cosim_walk, logic, and the drawn cells' sink, shifter, rdr_line and bias_alone
-     - 26
+   * - bias, ota, cosim_walk, logic, views, and the drawn cells' sink, shifter, rdr_line and bias_alone
+     - 27
      - 0.5
    * - faults (bias resistor: column bench at tt; OTA phase margin; sequencer count; LVS fault)
      - 4 checks
@@ -263,7 +264,7 @@ Macro
 
 The macro bench (``make macro``) simulates the whole extracted macro, the routed sequencer's kit
 cells included, from reset through the wake and rows 0 and 1 to the end of row 1's valid window
-(7.6 us), with gear integration at ``trtol=1`` (design notes): 26.1 minutes on one thread at tt in
+(7.6 us), with gear integration at ``trtol=1`` (design notes): 24.4 minutes on one thread at tt in
 the run above. At every corner, on commit febfbff before the OR was added in front of the clock
 gate (``signoff sim`` of the macro bench at tt, ss_cold, ff_hot and ss_hot), it
 read a swing of 456.7, 406.0, 504.3 and 486.8 mV and a first valid sample at 4.35 us, against the

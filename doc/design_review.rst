@@ -296,8 +296,8 @@ until the second mode is built.
        end of row 1's valid window at tt, in ``signoff/drawn.toml``, which ``make check`` starts
        beside the other configuration.
      - macro bench: ``swing_mv`` 456.79 mV at least against 250 mV, ``first_valid_us`` 4.35 us against
-       5 us; whole burst 124 CPU minutes at tt, outside CI (doc/budget.rst); ``.ci/run`` 36 min 32 s
-       on 8 cores, about 110 to 125 minutes on 2, which is open (``signoff/pending``).
+       5 us; whole burst 124 CPU minutes at tt, outside CI (doc/budget.rst); ``.ci/run`` 34 min 18 s
+       on 8 cores, about 110 to 120 minutes on 2, which is open (``signoff/pending``).
    * - MR4
      - The Liberty had only the logic pins and the model's ports were not the macro's.
      - serious

@@ -96,9 +96,9 @@ one at tt. The sequencer rows come from the RTL in Icarus and from the block rou
 OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate, and the small top's rows
 from the stock flow placing the macro from its LEF, Liberty and GDS.
 
-Run: `.ci/run` (`make check`) on a clean clone of commit ad4de12 with an empty HOME and the locked
-files beside it, 8 cores, 36 min 32 s and 246 CPU minutes with both configurations at once, and 97
-full-burst transients (budget in `doc/budget.rst`; on 2 cores it would take about 110 to 125
+Run: `.ci/run` (`make check`) on a clean clone of commit 2176226 with an empty HOME and the locked
+files beside it, 8 cores, 34 min 18 s and 231 CPU minutes with both configurations at once, and 97
+full-burst transients (budget in `doc/budget.rst`; on 2 cores it would take about 110 to 120
 minutes against CI's 120, which is open). Its
 verdicts are SIGNOFF OPEN for `signoff/burstpixelcolumn.toml`, with its three planted faults caught
 and one row open, and SIGNOFF PASS for `signoff/drawn.toml`, with its planted layout fault caught.
