@@ -205,7 +205,8 @@ up to sixteen runs sharing eight cores the CPU time rises: the run of commit a12
 configuration after the other, took 43 min 49 s and 216 CPU minutes for the same benches but the
 views bench.
 
-On 2 cores a run would take about 110 to 120 minutes (216 to 231 CPU minutes on two threads),
+On 2 cores a run would take about 110 to 135 minutes (216 to 265 CPU minutes on two threads: commit 2176226 took 231 and
+commit 09dc490, which changed only documents, 265 in its own run, 38 min 39 s),
 against CI's 120. That is open. The mismatch set is the largest part and is cut neither in samples
 nor in corners; its transients already end once row 15's valid window has closed.
 

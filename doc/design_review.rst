@@ -297,7 +297,7 @@ until the second mode is built.
        beside the other configuration.
      - macro bench: ``swing_mv`` 456.79 mV at least against 250 mV, ``first_valid_us`` 4.35 us against
        5 us; whole burst 124 CPU minutes at tt, outside CI (doc/budget.rst); ``.ci/run`` 34 min 18 s
-       on 8 cores, about 110 to 120 minutes on 2, which is open (``signoff/pending``).
+       on 8 cores, about 110 to 135 minutes on 2, which is open (``signoff/pending``).
    * - MR4
      - The Liberty had only the logic pins and the model's ports were not the macro's.
      - serious

@@ -98,7 +98,7 @@ from the stock flow placing the macro from its LEF, Liberty and GDS.
 
 Run: `.ci/run` (`make check`) on a clean clone of commit 2176226 with an empty HOME and the locked
 files beside it, 8 cores, 34 min 18 s and 231 CPU minutes with both configurations at once, and 97
-full-burst transients (budget in `doc/budget.rst`; on 2 cores it would take about 110 to 120
+full-burst transients (budget in `doc/budget.rst`; on 2 cores it would take about 110 to 135
 minutes against CI's 120, which is open). Its
 verdicts are SIGNOFF OPEN for `signoff/burstpixelcolumn.toml`, with its three planted faults caught
 and one row open, and SIGNOFF PASS for `signoff/drawn.toml`, with its planted layout fault caught.
